@@ -1,0 +1,47 @@
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/quadosc.toml
+BENCH ?= cal
+CORNER ?= tt
+
+.PHONY: all schematics netlist logic sim test signoff clean
+
+all: netlist logic
+
+# schematics are typed out from the device lists and committed
+schematics: $(CELLS:%=cells/%.sch)
+
+cells/%.sch: cells/%.cir tools/schgen.py
+	python3 tools/schgen.py $< $@
+
+netlist: $(NETLISTS)
+
+# xschem needs its user folder, and undo in memory when several start at once
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -q '^.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit $* in $@"; exit 1; }
+
+sim: netlist logic
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test:
+	python3 -m pytest -q tests
+
+signoff: netlist logic
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+# calibration logic for d_cosim
+logic: build/logic/quadosc_cal.vvp
+
+build/logic/quadosc_cal.vvp: rtl/quadosc_cal.sv tb/quadosc_cal_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s quadosc_cal_cosim -o $@ $^

@@ -1,0 +1,42 @@
+* oscillator core: three conveyors, resistors and capacitors all returning to mid
+
+.subckt oscillator vdd vss mid tap v1 v2 xa ib_a ib_b ib_c run runb d0 d1 d2 d3 d4
+
+* conveyors
+xcca vdd vss v2 xa xa v2 mid ib_a iccii_soft
+xccb vdd vss xa xb xb v1 mid ib_b iccii
+xccc vdd vss v1 xc xc v2 mid ib_c iccii
+
+* r1 with its lead cap, r2, r3: 2 kohm, 7.6 squares of 2 um rppd
+xr1 xb mid vss rppd w=2u l=15.16u m=1 b=0
+xcl xb mid cap_cmim w=20u l=20u m=1
+xr2 v2 mid vss rppd w=2u l=15.16u m=1 b=0
+xr3 xc mid vss rppd w=2u l=15.16u m=1 b=0
+
+* r4 trim ladder
+xr4 vdd vss xa mid d0 d1 d2 d3 d4 r4dac
+
+* c1, c2: three 6.66 pf units each, MIM.g allows 5625 um2 a device
+* bottom plates on mid keep their substrate capacitance off v1 and v2
+xc1a v1 mid cap_cmim w=66.6u l=66.6u m=1
+xc1b v1 mid cap_cmim w=66.6u l=66.6u m=1
+xc1c v1 mid cap_cmim w=66.6u l=66.6u m=1
+xc2a v2 mid cap_cmim w=66.6u l=66.6u m=1
+xc2b v2 mid cap_cmim w=66.6u l=66.6u m=1
+xc2c v2 mid cap_cmim w=66.6u l=66.6u m=1
+
+* start clamps: v2 on mid, v1 on the tap 50 mV above it, until run
+xsw2n v2 runb mid vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+xsw2p v2 run mid vdd sg13_hv_pmos w=4u l=0.5u ng=1 m=1
+xsw1n v1 runb tap vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+xsw1p v1 run tap vdd sg13_hv_pmos w=4u l=0.5u ng=1 m=1
+
+* estimated wire loads
+xwv1 v1 vss cparasitic c=40f
+xwv2 v2 vss cparasitic c=60f
+xwxa xa vss cparasitic c=40f
+xwxb xb vss cparasitic c=20f
+xwxc xc vss cparasitic c=20f
+xwmid mid vss cparasitic c=100f
+
+.ends oscillator
