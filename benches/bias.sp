@@ -26,7 +26,7 @@ xlc2 ic2 ic2 vdd2 vdd2 sg13_hv_pmos w=4u l=1u ng=2
 set num_threads=1
 save vdd en bgood run runb vma#branch vmeter#branch vdd2 bgood2
 tran 5n 20u 0 10n
-let ia = -i(vma)
+let ia = i(vma)
 meas tran ib_final avg ia from=19u to=20u
 meas tran idd_off avg i(vmeter) from=4.5u to=5u
 meas tran idd_on avg i(vmeter) from=19u to=20u
@@ -36,8 +36,8 @@ meas tran t_good when bgood=1.5 rise=last
 let start_us = (t_set - 5u)*1e6
 let bgood_us = (t_good - 5u)*1e6
 let ib_ua = ib_final*1e6
-let ibias_ua = -idd_on*1e6
-let ioff_ua = -idd_off*1e6
+let ibias_ua = idd_on*1e6
+let ioff_ua = idd_off*1e6
 let half2 = bgood2 - 0.5*vdd2
 meas tran t_good2 when half2=0 rise=1
 meas tran bgood_vdd_v find vdd2 at=t_good2

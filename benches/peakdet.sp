@@ -1,7 +1,7 @@
 peakdet and strongarm threshold against a rising sine amplitude
 
 .param f0=3.98e6 rsrc=1k cnode=20p
-.param a0=0.17 rate=1e3 tstart=5u tstop=65u
+.param a0=0.17 rate=1e3 tstart=8u tstop=68u
 .param wrc={2*3.141592654*f0*rsrc*cnode}
 .param gainfix={sqrt(1+wrc*wrc)}
 
@@ -33,17 +33,17 @@ bhalf half 0 v = v(vdd)/2
 
 .control
 save v(out) v(pk) v(rep) v(clk) v(half) i(vdd)
-tran 1n 65u 0 2n
+tran 1n 68u 0 2n
 
-meas tran out_start avg v(out) from=4.5u to=4.9u
-meas tran tup when v(out)=v(half) rise=1 from=5u
+meas tran out_start avg v(out) from=7.5u to=7.9u
+meas tran tup when v(out)=v(half) rise=1 from=8u
 meas tran tclk when v(clk)=v(half) rise=last to=$&tup
 let tbefore = tup - 1u
 meas tran pk_v avg v(pk) from=$&tbefore to=$&tup
 meas tran rep_v avg v(rep) from=$&tbefore to=$&tup
-meas tran iavg avg i(vdd) from=5u to=65u
+meas tran iavg avg i(vdd) from=8u to=68u
 
-let thr = 1e3*(0.17 + 1e3*(tclk - 5e-6))
+let thr = 1e3*(0.17 + 1e3*(tclk - 8e-6))
 let err = thr - 200
 let decide = 1e9*(tup - tclk)
 let idd = -1e6*iavg

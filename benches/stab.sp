@@ -3,8 +3,10 @@
 vdd vdd 0 {vdd}
 
 * mid divider and bypass
-xrt vdd mid 0 rppd w=2u l=40u b=0
-xrb mid 0 0 rppd w=2u l=40u b=0
+* kept stiff, because the operating point latches with mid near vdd behind a
+* 2.6 kOhm divider once the conveyors' error currents return through it
+xrt vdd mid 0 rppd w=20u l=40u b=0
+xrb mid 0 0 rppd w=20u l=40u b=0
 xcm mid 0 cap_cmim w=30u l=30u
 
 * bias sinks, 20 uA each
@@ -42,8 +44,8 @@ cload2 v2 0 0.1p
 * inductors that are open above 1 MHz and leave the loop crossover untouched
 lhold1 v1 mid 1
 lhold2 v2 mid 1
-.nodeset v(mid)={vdd/2} v(v1)={vdd/2} v(v2)={vdd/2} v(xa)={vdd/2} v(xb)={vdd/2} v(xc)={vdd/2}
-+ v(xcca.p)={vdd/2} v(xcca.q)={vdd/2} v(xccb.p)={vdd/2} v(xccb.q)={vdd/2} v(xccc.p)={vdd/2} v(xccc.q)={vdd/2}
+.nodeset v(mid)=1.65 v(v1)=1.65 v(v2)=1.65 v(xa)=1.65 v(xb)=1.65 v(xc)=1.65
++ v(xcca.p)=1.65 v(xcca.q)=1.65 v(xccb.p)=1.65 v(xccb.q)=1.65 v(xccc.p)=1.65 v(xccc.q)=1.65
 
 .control
 set num_threads=1

@@ -38,8 +38,8 @@ XM27 bottom sampled vss vss sg13_hv_nmos w=2u l=0.45u ; bottom plate to vss, ope
 XM28 bottom hold vref vss sg13_hv_nmos w=2u l=0.45u ; bottom plate to vref for the decision
 XC1 gm bottom cap_cmim w=26u l=26u ; sampling capacitor, 1 pF
 XC2 gp vss cap_cmim w=26u l=26u ; dummy, balances injection and kickback
-XC3 gm vss cap_cmim w=10u l=10u ; trim, scales vref by 0.82 to match the follower gain
-XC4 gp vss cap_cmim w=10u l=10u ; trim dummy
+XC3 gm vss cap_cmim w=13u l=13u ; trim, scales vref to the follower gain of 0.82
+XC4 gp vss cap_cmim w=13u l=13u ; trim dummy
 
 * strongarm
 XM30 tail evalb vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 ; tail switch

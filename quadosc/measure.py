@@ -110,3 +110,27 @@ def worst_magnitude(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no finite values to pick from")
     return float(values[np.argmax(np.abs(values))])
+
+
+def half_cycle_peaks(time, value, centre):
+    """Time and magnitude of the largest excursion from centre in each half cycle."""
+    time, value = check_waveform(time, value)
+    deviation = value - centre
+    sign = np.signbit(deviation)
+    edges = np.nonzero(sign[1:] != sign[:-1])[0] + 1
+    times, peaks = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        index = start + np.argmax(np.abs(deviation[start:stop]))
+        times.append(time[index])
+        peaks.append(abs(deviation[index]))
+    return np.array(times), np.array(peaks)
+
+
+def envelope_rate(time, value, centre, low, high):
+    """Exponential growth rate (1/s, negative for decay) of the peaks between low and high."""
+    times, peaks = half_cycle_peaks(time, value, centre)
+    keep = (peaks >= low) & (peaks <= high)
+    if keep.sum() < 4:
+        raise MeasureError(f"{keep.sum()} half-cycle peaks between {low:g} and {high:g}")
+    slope, _ = np.polyfit(times[keep], np.log(peaks[keep]), 1)
+    return slope

@@ -173,3 +173,20 @@ def test_post_fails_when_the_run_ends_early(tmp_path):
 def test_post_exits_non_zero_on_a_missing_folder(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
     assert post.main(["post", "cal"]) == 1
+
+
+# envelope growth
+
+def test_growth_and_decay_rates_keep_their_sign():
+    time = uneven_time(10e-6)
+    w = 2 * math.pi * F0 * time
+    growing = MID + 1e-3 * np.exp(3e5 * time) * np.sin(w)
+    decaying = MID + 50e-3 * np.exp(-4e5 * time) * np.sin(w)
+    assert measure.envelope_rate(time, growing, MID, 1e-3, 20e-3) == pytest.approx(3e5, rel=0.02)
+    assert measure.envelope_rate(time, decaying, MID, 1e-3, 20e-3) == pytest.approx(-4e5, rel=0.02)
+
+
+def test_envelope_outside_the_band_fails():
+    time = uneven_time(5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_rate(time, sine(time, amplitude=0.3), MID, 1e-3, 20e-3)

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it by hand (headroom, range, stability and start-up at the worst corner,
+the logic's sequences, run time) and reported only faults they could show. A second reading of
+the plan and the specification added cases 16 to 18. Each row below states the failing case,
+its severity, the fix taken and the run or test that covers it. A cover named as pending is not
+built or not met yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Frequency at tt about 11 % low: a 1 pF output load (−4.8 %), compression in the Y→X path
+       of cc_a reaching cc_b (−2.2 %) and 0.3 pF of parasitics on each state node (−1.5 %).
+     - serious
+     - Output load at most 0.1 pF, compression moved into the X→Z current path of cc_a, at most
+       0.3 pF on v1 and v2 including the load, frequency budget 4 %.
+     - ``cal.freq_err_pct`` at every corner (row ``frequency``)
+   * - 2
+     - A 30 Ohm driver for ``mid`` moves the threshold by 4 to 8 codes and w0 by −3 %, because
+       three of the four resistor returns feed v2.
+     - serious
+     - Every element of the oscillator returns to ``mid``. The floating ICCII− cancels the signal
+       current there, so ``mid`` is a passive divider and the fourth conveyor is removed.
+     - ``startup.mid_ripple_mv`` (own row, at most 2 mV), ``mc.th_code``
+   * - 3
+     - The detector reads 40 to 110 mV low at 200 mV, because the followers conduct near the
+       crest at about 3.5 times the replica's current, and a 1 us droop adds a 12 % sag.
+     - serious
+     - Replica at the followers' crest current density, droop 5 to 10 us, ``xa`` kept linear,
+       threshold error at most ±10 mV.
+     - own ``peakdet`` bench (row ``peakdet_threshold``), ``cal.amp_mv``
+   * - 4
+     - A model with only gains, X resistance, offset and compression comes out 12 to 35 % low
+       against transistors at code 0.
+     - serious
+     - The model takes each conveyor's complex gain at w0 and the conductance and capacitance
+       of v1 and v2, fitted from block sweeps at the corner.
+     - ``model.amp_err_pct`` (pending: the model is not built yet)
+   * - 5
+     - At slow, the threshold code lands at 27 to 33, past 29, from loop delay, ``mid``
+       coupling, cold switch resistance and mismatch.
+     - serious
+     - Lead cap Cl across R1 cancels the typical delay, ``mid`` is common to all elements, and
+       the threshold is budgeted to codes 10 to 26.
+     - ``mc.margin_lsb`` and ``mc.th_code`` (pending: the mismatch bench is not built yet)
+   * - 6
+     - One extracted and one schematic calibration plus 20 mismatch seeds of 55 us take about
+       53 min of CI against 30.
+     - serious
+     - One calibration a corner on the configured netlist. Each mismatch seed is one
+       ramp-started run that holds code 0 and then steps to two codes.
+     - CPU time printed by ``.ci/run``
+   * - 7
+     - An NMOS-input StrongARM at 3.0 V, ss, −40 C sees its inputs below threshold and makes no
+       decision in 500 ns. A second input pair at vref's level misses ±26 mV of gm ratio.
+     - serious
+     - PMOS-input StrongARM, vref entered by a sampling capacitor switched from vss to vref,
+       input common mode 0.5 to 1.4 V.
+     - own ``peakdet`` bench at each corner, ``cal.amp_mv`` at slow
+   * - 8
+     - en low for 5 us during bit 3 restarts the bias, decisions read low, the code ends at 7
+       with a 312 mV swing, and done still rises.
+     - serious
+     - en and bias-good pass two-flop synchronisers, and loss of either clears done and
+       restarts the search at code 0.
+     - ``tb/quadosc_cal_tb.sv`` (pytest), ``logic.failures`` (pending)
+   * - 9
+     - With the threshold at 8 the reference code is 0 with no margin. With the threshold at 29
+       the code 0 swing is 539 mV, past the input range at slow.
+     - serious
+     - Threshold between 10 and 26, reference code 6 ± 1 below it, code 0 swing at most 460 mV,
+       conveyor input range ±0.55 V at slow.
+     - ``mc.th_code``, ``startup.amp_init_mv`` at slow
+   * - 10
+     - With en low an unbiased ``mid`` and v2 float near 0 V, so the start is a 1.5 V overload.
+     - serious
+     - ``mid`` is passive and alive with vdd. Clamps hold v2 on ``mid`` and v1 50 mV above it
+       until bias-good.
+     - ``startup.t90_us``, ``startup.amp_init_mv``
+   * - 11
+     - Level shifters at 3.6 V with vddd 1.08 V, ss, −40 C have 0.26 V of pull-down overdrive,
+       and with vdd up before vddd the latches power up at random and can release the clamp.
+     - serious
+     - lvlup outputs stay low while vddd is absent. Crossing runs and a run with vddd 50 us
+       after vdd.
+     - own ``lvl`` bench (run by ``make sim BENCH=lvl``)
+   * - 12
+     - C1 and C2 as one 13,200 um² device each break MIM.g (5,625 um² a device).
+     - minor
+     - Three 6.66 pF devices each, as repeated instances.
+     - DRC once drawn (pending), ``cells/oscillator.sp``
+   * - 13
+     - THD of v1 near −44.5 dBc while cc_b reads a compressed ``xa``.
+     - minor
+     - Fixed by row 1.
+     - ``cal.thd_dbc``
+   * - 14
+     - The supply current at code 0 leaves out 0.26 to 0.56 mA of class-AB signal current.
+     - minor
+     - Budget of 2.1 mA with the signal current and without the fourth conveyor.
+     - ``startup.idd_ma`` (row ``supply_current``)
+   * - 15
+     - done at cycle 178 fails for a clock below 0.89 MHz or en more than 22 us after reset
+       release.
+     - minor
+     - Ports state a 1 MHz clock and en high before reset release.
+     - ``cal`` bench drives them so
+   * - 16
+     - Signed error figures pass one-sided limits however negative they are. A core 9 % slow
+       reads −9 and passes "at most 6", and a search five codes low passes "at most 1".
+     - serious
+     - Every error figure is a magnitude, the worst over the window. The signed value is
+       printed apart (``freq_err_signed_pct``, ``quad_err_signed_deg``).
+     - ``tests/test_measure.py`` (a −9 % and a −8 degree case must read as large)
+   * - 17
+     - The mismatch bench reads the threshold under compression. At 200 mV the compression of
+       4.5 % moves the read threshold six codes low, so a seed with a margin of 1 LSB reads 7.
+     - serious
+     - Growth rates are fitted only while v2 is below 20 mV, after a step to a code that decays.
+       A seed with no decaying code in range fails.
+     - ``mc`` bench (pending)
+   * - 18
+     - With vddd up first and vdd ramping for 1 ms, calibration runs on a half-risen supply,
+       drops bits, and is never repeated once vdd is up.
+     - serious
+     - bias-good stays low until vdd is high enough for the conveyors, so the search starts
+       only on a full supply and restarts if vdd sags.
+     - ``bias`` bench with a slow supply ramp (own figure ``bgood_vdd_v``)
