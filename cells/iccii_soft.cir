@@ -32,4 +32,16 @@ XM16 z ref spo vdd sg13_hv_pmos w=60u l=0.5u ng=10 ; z side
 
 * compensation
 XCC x q cap_cmim w=8u l=8u ; 70 fF miller cap, follower crossover near 120 MHz
+
+* compression of the z current: a cubic conductance from z to ref
+* an nmos pair with a mirror load gives a negative conductance -gm with a
+* saturating characteristic, rc gives +1/rc; with gm*rc = 1 the linear parts
+* cancel and what remains rises with the cube of v(z)-v(ref) until the pair
+* steers fully at about 0.3 V, then as the pair current limits, like 1/rc
+XMNC snc nr vss vss sg13_hv_nmos w=3u l=1u ng=2 ; 20 uA tail, a copy of the bias diode
+XMC1 dcm z snc vss sg13_hv_nmos w=36u l=2u ng=4 ; 0.1 V overdrive, steers fully near 0.3 V; width sets gm to 1/rc
+XMC2 z ref snc vss sg13_hv_nmos w=36u l=2u ng=4 ; output side of the pair
+XPC1 dcm dcm vdd vdd sg13_hv_pmos w=16u l=2u ng=2 ; mirror load, diode
+XPC2 z dcm vdd vdd sg13_hv_pmos w=16u l=2u ng=2 ; mirror load, output; current into z rises with v(z)
+XRC z ref vss rppd w=1u l=28u b=0 ; 7.4 kohm, the same rppd as the bias resistor, so gm*rc holds over process
 .ends

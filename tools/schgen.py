@@ -14,6 +14,8 @@ from pathlib import Path
 SYMBOLS = {
     "sg13_hv_nmos": ("sg13g2_pr/sg13_hv_nmos.sym", [("D", 20, -30), ("G", -20, 0), ("S", 20, 30), ("B", 20, 0)]),
     "sg13_hv_pmos": ("sg13g2_pr/sg13_hv_pmos.sym", [("D", 20, 30), ("G", -20, 0), ("S", 20, -30), ("B", 20, 0)]),
+    "sg13_lv_nmos": ("sg13g2_pr/sg13_lv_nmos.sym", [("D", 20, -30), ("G", -20, 0), ("S", 20, 30), ("B", 20, 0)]),
+    "sg13_lv_pmos": ("sg13g2_pr/sg13_lv_pmos.sym", [("D", 20, 30), ("G", -20, 0), ("S", 20, -30), ("B", 20, 0)]),
     "rppd": ("sg13g2_pr/rppd.sym", [("P", 0, -30), ("M", 0, 30), ("bn", None, None)]),
     "cap_cmim": ("sg13g2_pr/cap_cmim.sym", [("c0", 0, -30), ("c1", 0, 30)]),
 }
@@ -108,7 +110,7 @@ def write(cell, ports, kinds, devices, wires, source):
         if model == "rppd":
             values["body"] = nodes[2]
         values.setdefault("m", "1")
-        if model.startswith("sg13_hv"):
+        if model.startswith(("sg13_hv", "sg13_lv")):
             values.setdefault("ng", "1")
         if model == "rppd":
             values.setdefault("b", "0")
