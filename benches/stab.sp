@@ -26,7 +26,8 @@ vinjb xb_s xb dc 0 ac 0
 vinjc xc_s xc dc 0 ac 0
 
 * oscillator passives
-xr4 xa mid 0 rppd w=2u l=15.1u b=0
+* r4 as the ladder itself at code 0, so its switch capacitance loads xa
+xr4 vdd 0 xa mid 0 0 0 0 0 r4dac
 xr1 xb mid 0 rppd w=2u l=15.1u b=0
 xcl xb mid cap_cmim w=20u l=20u
 xr2 v2 mid 0 rppd w=2u l=15.1u b=0
@@ -45,11 +46,12 @@ cload2 v2 0 0.1p
 lhold1 v1 mid 1
 lhold2 v2 mid 1
 .nodeset v(mid)=1.65 v(v1)=1.65 v(v2)=1.65 v(xa)=1.65 v(xb)=1.65 v(xc)=1.65
-+ v(xcca.p)=1.65 v(xcca.q)=1.65 v(xccb.p)=1.65 v(xccb.q)=1.65 v(xccc.p)=1.65 v(xccc.q)=1.65
++ v(xcca.q)=1.65 v(xccb.q)=1.65 v(xccc.q)=1.65
 
 .control
 set num_threads=1
 op
+print v(xa) v(xb) v(xc) v(v1) v(v2) v(mid)
 save xa xa_s xb xb_s xc xc_s
 
 alter vinja acmag=1
@@ -58,7 +60,10 @@ let ta = -v(xa)/v(xa_s)
 let ma = mag(ta)
 meas ac fu_a when ma=1 fall=1
 let pha = 180 + cph(ta)*180/pi
-meas ac pm_a_deg find pha when ma=1 fall=1
+meas ac pha_u find pha when ma=1 fall=1
+* continuous phase may start a turn away; fold the margin into -180 to 180
+let pm_a_deg = pha_u - 360*floor((pha_u + 180)/360)
+echo "pm_a_deg = $&pm_a_deg"
 alter vinja acmag=0
 
 alter vinjb acmag=1
@@ -67,7 +72,10 @@ let tb = -v(xb)/v(xb_s)
 let mb = mag(tb)
 meas ac fu_b when mb=1 fall=1
 let phb = 180 + cph(tb)*180/pi
-meas ac pm_b_deg find phb when mb=1 fall=1
+meas ac phb_u find phb when mb=1 fall=1
+* continuous phase may start a turn away; fold the margin into -180 to 180
+let pm_b_deg = phb_u - 360*floor((phb_u + 180)/360)
+echo "pm_b_deg = $&pm_b_deg"
 alter vinjb acmag=0
 
 alter vinjc acmag=1
@@ -76,6 +84,10 @@ let tc = -v(xc)/v(xc_s)
 let mc = mag(tc)
 meas ac fu_c when mc=1 fall=1
 let phc = 180 + cph(tc)*180/pi
-meas ac pm_c_deg find phc when mc=1 fall=1
+meas ac phc_u find phc when mc=1 fall=1
+* continuous phase may start a turn away; fold the margin into -180 to 180
+let pm_c_deg = phc_u - 360*floor((phc_u + 180)/360)
+echo "pm_c_deg = $&pm_c_deg"
+
 .endc
 .end
