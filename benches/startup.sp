@@ -49,7 +49,8 @@ let level = 0.9 * amp
 let depth = -level
 meas tran tup when dv=level rise=1
 meas tran tdown when dv=depth fall=1
-let t90 = (tup < tdown) ? tup : tdown
+* the earlier of the two crossings; ngspice reads < as a redirection
+let t90 = tup * (tup le tdown) + tdown * (tup gt tdown)
 let t90_us = (t90 - ten) * 1e6
 let amp_init_mv = amp * 1e3
 

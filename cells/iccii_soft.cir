@@ -33,15 +33,19 @@ XM16 z ref spo vdd sg13_hv_pmos w=60u l=0.5u ng=10 ; z side
 * compensation
 XCC x q cap_cmim w=8u l=8u ; 70 fF miller cap, follower crossover near 120 MHz
 
-* compression of the z current: a cubic conductance from z to ref
-* an nmos pair with a mirror load gives a negative conductance -gm with a
-* saturating characteristic, rc gives +1/rc; with gm*rc = 1 the linear parts
-* cancel and what remains rises with the cube of v(z)-v(ref) until the pair
-* steers fully at about 0.3 V, then as the pair current limits, like 1/rc
-XMNC snc nr vss vss sg13_hv_nmos w=3u l=1u ng=2 ; 20 uA tail, a copy of the bias diode
-XMC1 dcm z snc vss sg13_hv_nmos w=36u l=2u ng=4 ; 0.1 V overdrive, steers fully near 0.3 V; width sets gm to 1/rc
-XMC2 z ref snc vss sg13_hv_nmos w=36u l=2u ng=4 ; output side of the pair
-XPC1 dcm dcm vdd vdd sg13_hv_pmos w=16u l=2u ng=2 ; mirror load, diode
-XPC2 z dcm vdd vdd sg13_hv_pmos w=16u l=2u ng=2 ; mirror load, output; current into z rises with v(z)
-XRC z ref vss rppd w=1u l=28u b=0 ; 7.4 kohm, the same rppd as the bias resistor, so gm*rc holds over process
+* compression of the z current: a floating cubic conductance from z to ref
+* an nmos pair between z and ref, each drain fed by a matched pmos source of
+* half the tail, gives a negative conductance -gm/2 with a saturating
+* characteristic; rc gives +1/rc. With gm*rc/2 = 1 the linear parts cancel,
+* and what remains rises with the cube of v(z)-v(ref): 5 % of 1/R2 at 200 mV
+* peak, 11 % at 300 mV, 19 % at 400 mV, towards 2k/rc = 59 % once the pair
+* steers fully. The pair's two drains sit on z and ref, so whatever it takes
+* from z it gives to ref: its signal current returns to mid, as the floating
+* return of the oscillator needs, and the supplies carry none of it
+XMNC snc nr vss vss sg13_hv_nmos w=21u l=1u ng=14 ; 140 uA tail, seven bias diodes
+XMC1 ref z snc vss sg13_hv_nmos w=30u l=1u ng=4 ; 0.3 V overdrive at 70 uA keeps the cube law out to 400 mV
+XMC2 z ref snc vss sg13_hv_nmos w=30u l=1u ng=4 ; z side: current out of z falls as v(z) rises
+XPC1 ref ib vdd vdd sg13_hv_pmos w=35u l=1u ng=7 ; 70 uA, half the tail, into the ref side
+XPC2 z ib vdd vdd sg13_hv_pmos w=35u l=1u ng=7 ; 70 uA, half the tail, into the z side
+XRC z ref vss rppd w=1u l=12.8u b=0 ; 3.38 kohm = 2/gm, the same rppd as the bias resistor, so gm*rc holds over process
 .ends

@@ -8,13 +8,24 @@ xccb vdd vss xa xb xb v1 mid ib_b iccii
 xccc vdd vss v1 xc xc v2 mid ib_c iccii
 
 * r1 with its lead cap, r2, r3: 2 kohm, 7.6 squares of 2 um rppd
+* cl = 6.8 pF: r1*cl = 13.6 ns cancels the loop lag of the followers of cc_a,
+* cc_b and cc_c (about 6 degrees each at w0), which would otherwise add
+* excess gain and put th near 43; sized by the start-up growth at codes 16
+* and 31 so that th lands near 16
 xr1 xb mid vss rppd w=2u l=15.16u m=1 b=0
-xcl xb mid cap_cmim w=20u l=20u m=1
+* rls = 1 kohm in series keeps cl off the x node of cc_b above 30 MHz, so
+* its follower keeps its phase margin (50 degrees without, 69 with); at w0
+* it costs 1 % of the lead
+xcl xls mid cap_cmim w=67u l=67u m=1
+xrls xb xls vss rppd w=2u l=7.5u m=1 b=0
 xr2 v2 mid vss rppd w=2u l=15.16u m=1 b=0
 xr3 xc mid vss rppd w=2u l=15.16u m=1 b=0
 
-* r4 trim ladder
+* r4 trim ladder, with its lead cap: the follower lag of cc_a (4.2 ns) in
+* the negative resistance term lowers w by sin(lag)*R2/R4, about 5 %;
+* ca = 2.2 pF gives r4*ca near 4.2 ns over the middle of the codes
 xr4 vdd vss xa mid d0 d1 d2 d3 d4 r4dac
+xca xa mid cap_cmim w=38u l=38u m=1
 
 * c1, c2: three 6.66 pf units each, MIM.g allows 5625 um2 a device
 * bottom plates on mid keep their substrate capacitance off v1 and v2
