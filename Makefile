@@ -9,7 +9,7 @@ CONFIG := signoff/quadosc.toml
 BENCH ?= cal
 CORNER ?= tt
 
-.PHONY: all schematics netlist logic sim test signoff clean
+.PHONY: all schematics netlist logic sim cal test signoff clean
 
 all: netlist logic
 
@@ -29,6 +29,11 @@ build/xschem/%.spice: cells/%.sch
 
 sim: netlist logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the main job: calibration at tt, with a plot of v1 and v2
+cal: netlist logic
+	signoff sim $(CONFIG) cal --corner tt; status=$$?; \
+	python3 -m tools.plot_cal build/signoff/quadosc.sim.cal/spec/cal/tt build/cal_tt.png && exit $$status
 
 test:
 	python3 -m pytest -q tests

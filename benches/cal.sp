@@ -67,7 +67,7 @@ meas tran b1 find v(code1) at=239u
 meas tran b2 find v(code2) at=239u
 meas tran b3 find v(code3) at=239u
 meas tran b4 find v(code4) at=239u
-let code = (b0 > 0.5) + 2 * (b1 > 0.5) + 4 * (b2 > 0.5) + 8 * (b3 > 0.5) + 16 * (b4 > 0.5)
+let code = (b0 gt 0.5) + 2 * (b1 gt 0.5) + 4 * (b2 gt 0.5) + 8 * (b3 gt 0.5) + 16 * (b4 gt 0.5)
 
 meas tran irr avg i(vrr) from=100u to=110u
 let r_replica_ohm = -1 / irr

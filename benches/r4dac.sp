@@ -38,7 +38,7 @@ let s_low = low[1,31] - low[0,30]
 let step_min = min(vecmin(s_small), min(vecmin(s_high), vecmin(s_low)))
 let step_max = max(vecmax(s_small), max(vecmax(s_high), vecmax(s_low)))
 let monotonic = 0
-if step_min > 0
+if step_min gt 0
   let monotonic = 1
 end
 let d_small = vecmax(abs(s_small/lsb - 1))

@@ -29,11 +29,13 @@ vinjc xc_s xc dc 0 ac 0
 * r4 as the ladder itself at code 0, so its switch capacitance loads xa
 xr4 vdd 0 xa mid 0 0 0 0 0 r4dac
 xr1 xb mid 0 rppd w=2u l=15.1u b=0
-xcl xls mid cap_cmim w=67u l=67u
+xcl xls mid cap_cmim w=54.5u l=54.5u
 xrls xb xls 0 rppd w=2u l=7.5u b=0
 xca xa mid cap_cmim w=38u l=38u
 xr2 v2 mid 0 rppd w=2u l=15.1u b=0
 xr3 xc mid 0 rppd w=2u l=15.1u b=0
+xcl3 xls3 mid cap_cmim w=35u l=35u
+xrls3 xc xls3 0 rppd w=2u l=7.5u b=0
 xc1a v1 mid cap_cmim w=66.7u l=66.7u
 xc1b v1 mid cap_cmim w=66.7u l=66.7u
 xc1c v1 mid cap_cmim w=66.7u l=66.7u

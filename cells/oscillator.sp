@@ -7,19 +7,19 @@ xcca vdd vss v2 xa xa v2 mid ib_a iccii_soft
 xccb vdd vss xa xb xb v1 mid ib_b iccii
 xccc vdd vss v1 xc xc v2 mid ib_c iccii
 
-* r1 with its lead cap, r2, r3: 2 kohm, 7.6 squares of 2 um rppd
-* cl = 6.8 pF: r1*cl = 13.6 ns cancels the loop lag of the followers of cc_a,
-* cc_b and cc_c (about 6 degrees each at w0), which would otherwise add
-* excess gain and put th near 43; sized by the start-up growth at codes 16
-* and 31 so that th lands near 16
+* r1 and r3 with their lead caps: the followers of cc_a, cc_b and cc_c lag
+* about 6 degrees each at w0 (4.2 ns), which would add excess gain and put
+* th near 43. cl3 = 1.8 pF on r3 cancels the lag of cc_c alone, so that
+* v2 follows v1 by 90 degrees; cl = 4.5 pF on r1 cancels the other two.
+* rls and rls3 = 1 kohm keep the caps off the x nodes above 30 MHz, so the
+* followers keep their phase margin (cc_b: 50 degrees without, 69 with)
 xr1 xb mid vss rppd w=2u l=15.16u m=1 b=0
-* rls = 1 kohm in series keeps cl off the x node of cc_b above 30 MHz, so
-* its follower keeps its phase margin (50 degrees without, 69 with); at w0
-* it costs 1 % of the lead
-xcl xls mid cap_cmim w=67u l=67u m=1
+xcl xls mid cap_cmim w=54.5u l=54.5u m=1
 xrls xb xls vss rppd w=2u l=7.5u m=1 b=0
 xr2 v2 mid vss rppd w=2u l=15.16u m=1 b=0
 xr3 xc mid vss rppd w=2u l=15.16u m=1 b=0
+xcl3 xls3 mid cap_cmim w=35u l=35u m=1
+xrls3 xc xls3 vss rppd w=2u l=7.5u m=1 b=0
 
 * r4 trim ladder, with its lead cap: the follower lag of cc_a (4.2 ns) in
 * the negative resistance term lowers w by sin(lag)*R2/R4, about 5 %;

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by hand (headroom, range, stability and start-up at the worst corner,
 the logic's sequences, run time) and reported only faults they could show. A second reading of
-the plan and the specification added cases 16 to 18. Each row below states the failing case,
-its severity, the fix taken and the run or test that covers it. A cover named as pending is not
-built or not met yet and stands in ``signoff/pending``.
+the plan and the specification added cases 16 to 18, and case 19 came from the first
+calibration on transistors, which changed the lead network of the plan. Each row below states
+the failing case, its severity, the fix taken and the run or test that covers it. A cover named
+as pending is not built or not met yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -135,3 +136,13 @@ built or not met yet and stands in ``signoff/pending``.
      - bias-good stays low until vdd is high enough for the conveyors, so the search starts
        only on a full supply and restarts if vdd sags.
      - ``bias`` bench with a slow supply ramp (own figure ``bgood_vdd_v``)
+   * - 19
+     - The lead network of the plan, one cap of about 0.6 pF beside R1, does not cancel the loop
+       lag. The followers lag about 6 degrees each at w0, which put the threshold code near 43,
+       and with one lead in the v2→v1 path the lag of cc_c stays in the v1→v2 path alone. The
+       first calibration at tt read a quadrature error of 5.3 degrees, past the 5 degree row.
+     - serious
+     - Leads in both paths: 4.5 pF beside R1 for cc_a and cc_b, 1.8 pF beside R3 for cc_c, each
+       behind 1 kOhm that keeps it off the follower's X node above 30 MHz, and 2.2 pF beside R4
+       for the frequency pull of cc_a. The threshold code moved to about 16.
+     - ``cal.quad_err_deg`` (row ``function_tt``), ``stab`` bench, ``mc.th_code``

@@ -23,7 +23,14 @@ def read_columns(path, names):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * len(names) or data.shape[0] < 16:
         raise measure.MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows")
-    return data[:, 0], {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
+    time = data[:, 0]
+
+    # ngspice may write a breakpoint twice; the later sample stands
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise measure.MeasureError(f"time runs backwards in {path}")
+    keep = np.append(step > 0, True)
+    return time[keep], {name: data[keep, 2 * i + 1] for i, name in enumerate(names)}
 
 
 def read_figures(path, names):

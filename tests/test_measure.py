@@ -145,6 +145,26 @@ def test_post_reports_a_low_frequency_as_a_magnitude(tmp_path):
     assert figures["freq_err_pct"] == pytest.approx(9, abs=0.05)
 
 
+def test_post_takes_the_later_of_two_samples_at_one_time(tmp_path):
+    write_run(tmp_path)
+    data = np.loadtxt(tmp_path / "cal_wave.txt")
+    repeated = np.insert(data, 1000, data[1000] + [0, 5, 0, 5, 0, 0], axis=0)
+    np.savetxt(tmp_path / "cal_wave.txt", repeated)
+    time, wave = post.read_columns(tmp_path / "cal_wave.txt", ["v1", "v2", "done"])
+    assert time.size == data.shape[0]
+    assert wave["v1"][1000] == pytest.approx(data[1000, 1])
+    assert post.calibration(tmp_path)["amp_mv"] == pytest.approx(200, abs=1)
+
+
+def test_post_fails_when_time_runs_backwards(tmp_path):
+    write_run(tmp_path)
+    data = np.loadtxt(tmp_path / "cal_wave.txt")
+    data[[1000, 1001]] = data[[1001, 1000]]
+    np.savetxt(tmp_path / "cal_wave.txt", data)
+    with pytest.raises(measure.MeasureError):
+        post.read_columns(tmp_path / "cal_wave.txt", ["v1", "v2", "done"])
+
+
 def test_post_fails_without_the_replica_capacitance(tmp_path):
     write_run(tmp_path, log=(CASES / "run_without_c.log").read_text())
     with pytest.raises(measure.MeasureError):

@@ -1,0 +1,78 @@
+Design notes
+============
+
+Each entry records a failure met while the first-cut circuit was brought up at the typical
+corner, its cause and the fix taken. Figures come from schematic simulations at tt (3.3 V,
+27 C) unless an entry says otherwise, and each names the bench that showed it.
+
+Conveyor gain of −5 in the first follower
+-----------------------------------------
+
+The first ``iccii`` closed its input pairs on a self-biased inverter node and drove the output
+pair from that node and the gain node, and the ``conveyor`` bench read a Y→X gain of −5.3 in
+place of +1. The input stages were rebuilt in the floating current source form (Sobhy and
+Soliman, Section 2.2), with the Y and X pairs closing on the reference input and on the gain
+node that drives the X side of the output pair, so the loop around the output pair is a
+unity-gain follower. The bench now reads a Y→X gain of 0.999 at 4 MHz.
+
+Compressor current returned through mid
+---------------------------------------
+
+The first ``iccii_soft`` compressed the X→Z current with a pair and a mirror to the supply, and
+its resistor returned to ``mid``. The compression current therefore left the oscillator through
+``mid``, whose ripple in the ``startup`` bench was 134 mV peak to peak. The compressor is now a
+floating NMOS pair whose drains sit on Z and on the reference input, fed by two equal PMOS
+sources, so its current closes between Z and ``mid`` through the oscillator's own elements. The
+ripple dropped to 25.9 mV. It is still above the 2 mV budget of the architecture, and the
+remaining path is not found yet (listed in ``signoff/pending``).
+
+Loop lag of the followers
+-------------------------
+
+The follower loops cross over at 25 to 35 MHz, so each conveyor lags about 6 degrees (4.2 ns)
+from Y to X at 4 MHz. With three in the loop the threshold code moved to about 43, past the
+trim range, and code 31 still grew at 8.9 % excess gain. Three changes were made:
+
+- a lead capacitor Cl of 6.8 pF across R1, which cancels the lag at w0,
+- 1 kOhm in series with Cl, because the bare capacitor on the X node of cc_b cut its phase
+  margin to 49.7 degrees (69 degrees with the resistor, ``stab`` bench),
+- a lead capacitor Ca of 2.2 pF across R4, because the lag of cc_a in the negative resistance
+  term pulled the frequency 8 % low (2.3 % low after the fix, small signal).
+
+With these the envelope growth in the ``startup`` bench gives about 13.6 % excess gain at code 0
+and −0.1 % at code 16, so the threshold code is near 16.
+
+Expansion at large swing
+------------------------
+
+The lag of the followers grows with amplitude (6.0 degrees at 200 mV, 6.9 at 400 mV, 8.0 at
+500 mV and 9.8 at 600 mV), which is an expansion rather than a compression. At code 0 the swing
+settles only near 534 mV (``startup.amp_init_mv``), with v1 at 613 mV, past the input range of
+±0.55 V, and the frequency falls to 3.57 MHz. The architecture allows 460 mV at code 0. The
+input floating current sources need more overdrive and tail current, or source degeneration, to
+stay linear over that swing. This is not fixed in the first cut and is listed in
+``signoff/pending``.
+
+Phase wrap in the stability bench
+---------------------------------
+
+The phase of the loop gain is read through ``cph``, whose continuous phase can start a turn away
+and gave phase margins a multiple of 360 degrees off. The ``stab`` bench folds each margin into
+the range of −180 to 180 degrees before it prints it.
+
+ngspice control language
+------------------------
+
+Three traps of the ``.control`` language cost runs:
+
+- ``<`` is a redirection, so a comparison is written ``lt``, ``le``, ``gt`` or ``ge``,
+- ``wrdata file_$a`` does not expand the variable, it must be written ``file_{$a}``,
+- parameters from ``.param`` are not visible to ``meas`` in ``.control``, so the deck passes
+  them with ``.csparam``.
+
+Solver options
+--------------
+
+With ``reltol=1e-3`` the ``cal`` run stopped with "timestep too small" at the enable edge.
+``method=gear reltol=1e-4 trtol=14`` gives waveforms that agree within 0.2 % with the default
+``trtol=7`` and saves 24 % of the CPU time of the ``startup`` bench.
