@@ -31,16 +31,21 @@ Loop lag of the followers
 
 The follower loops cross over at 25 to 35 MHz, so each conveyor lags about 6 degrees (4.2 ns)
 from Y to X at 4 MHz. With three in the loop the threshold code moved to about 43, past the
-trim range, and code 31 still grew at 8.9 % excess gain. Three changes were made:
+trim range, and code 31 still grew at 8.9 % excess gain. A single lead capacitor of 6.8 pF
+beside R1 brought the threshold near 16, and the first calibration at tt then read code 11, a
+frequency error of +1.8 % and a quadrature error of 5.3 degrees, past the 5 degree row. The
+lag of cc_c is the only one in the path from v1 to v2, so a lead in the other path cannot
+remove it from the phase between the outputs. The lead network is now:
 
-- a lead capacitor Cl of 6.8 pF across R1, which cancels the lag at w0,
-- 1 kOhm in series with Cl, because the bare capacitor on the X node of cc_b cut its phase
-  margin to 49.7 degrees (69 degrees with the resistor, ``stab`` bench),
-- a lead capacitor Ca of 2.2 pF across R4, because the lag of cc_a in the negative resistance
-  term pulled the frequency 8 % low (2.3 % low after the fix, small signal).
+- 1.8 pF beside R3, which cancels the lag of cc_c,
+- 4.5 pF beside R1, which cancels the lags of cc_a and cc_b,
+- 1 kOhm in series with each of them, because a bare capacitor on the X node of cc_b cut its
+  phase margin to 49.7 degrees (69 degrees with the resistor, ``stab`` bench),
+- 2.2 pF beside R4, because the lag of cc_a in the negative resistance term pulled the
+  frequency 8 % low (2.3 % low after the fix, small signal).
 
-With these the envelope growth in the ``startup`` bench gives about 13.6 % excess gain at code 0
-and −0.1 % at code 16, so the threshold code is near 16.
+The calibration at tt then read code 10, a quadrature error of 0.44 degrees and a frequency
+error of −0.69 %, and the smaller lead beside R1 cut the frequency pull of its magnitude.
 
 Expansion at large swing
 ------------------------
@@ -73,6 +78,15 @@ Three traps of the ``.control`` language cost runs:
 Solver options
 --------------
 
-With ``reltol=1e-3`` the ``cal`` run stopped with "timestep too small" at the enable edge.
-``method=gear reltol=1e-4 trtol=14`` gives waveforms that agree within 0.2 % with the default
-``trtol=7`` and saves 24 % of the CPU time of the ``startup`` bench.
+ngspice stops now and then with "timestep too small, trouble with node vdd" within 10 ns of a
+clock edge. The stop was reproduced in a deck of ``lvlup``, ``strongarm`` and ``lvldn`` alone
+at ``reltol=1e-3``, at 27 us. It did not occur with the level shifter alone, nor with the
+comparator driven through 200 Ohm by an ideal clock of 1 or 3 ns edges, and ``itl4`` of 50 or
+100 did not help. With ``reltol=1e-3`` the ``cal`` run stopped at 113.008 us with either
+``trtol``, and with ``reltol=3e-4`` it ran to the end, so the project runs ``method=gear
+reltol=3e-4``. The cause inside the devices is not found. A maximum step of 4 ns in place of
+2 ns moved the frequency by +0.4 % at either ``trtol``, so the benches keep 2 ns.
+
+About 60 % of the time points of the ``cal`` run fall within 30 ns of the clock edges, where
+the level shifter and the comparator switch, so the clock costs more than the oscillator. The
+``cal`` run at tt takes 22 min of CPU, over the 20 min that the run-time budget allows.
