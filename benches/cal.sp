@@ -2,7 +2,7 @@ cal: whole circuit with the calibration logic acting
 .include cells/oscillator.sp
 .include cells/quadosc.sp
 
-.param tramp=5u ten=10u trst=15u
+.param tramp=2u ten=3u trst=4u
 .csparam trst={trst}
 
 * supplies
@@ -35,8 +35,10 @@ cl2 v2 0 0.1p
 * calibration logic, bridged at half of vddd with standard-cell edges
 ain [clk rst_n en bgood cmp] [dclk drst den dbgood dcmp] inbridge
 .model inbridge adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p
+* the input queue holds more than the 2/(1 MHz * 2 ns) = 1000 events of one
+* clock period at the largest step, as d_cosim advises for clocked logic
 alogic [dclk drst den dbgood dcmp] [dc4 dc3 dc2 dc1 dc0 ddone] cal
-.model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/quadosc_cal.vvp"]
+.model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/quadosc_cal.vvp"] queue_size=1024
 aout [dc0 dc1 dc2 dc3 dc4 ddone] [lc0 lc1 lc2 lc3 lc4 done] outbridge
 .model outbridge dac_bridge out_low=0 out_high={vddd} t_rise=150p t_fall=150p
 rc0 lc0 code0 500
@@ -58,15 +60,15 @@ xcrep3 cr 0 cap_cmim w=66.6u l=66.6u m=1
 
 .control
 save v(v1) v(v2) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) i(vrr) i(vcr)
-tran 2n 240u 0 2n
+tran 2n 228u 0 2n
 
 meas tran tdone when v(done)=0.5 rise=1
 let done_us = (tdone - trst) * 1e6
-meas tran b0 find v(code0) at=239u
-meas tran b1 find v(code1) at=239u
-meas tran b2 find v(code2) at=239u
-meas tran b3 find v(code3) at=239u
-meas tran b4 find v(code4) at=239u
+meas tran b0 find v(code0) at=227.5u
+meas tran b1 find v(code1) at=227.5u
+meas tran b2 find v(code2) at=227.5u
+meas tran b3 find v(code3) at=227.5u
+meas tran b4 find v(code4) at=227.5u
 let code = (b0 gt 0.5) + 2 * (b1 gt 0.5) + 4 * (b2 gt 0.5) + 8 * (b3 gt 0.5) + 16 * (b4 gt 0.5)
 
 meas tran irr avg i(vrr) from=100u to=110u

@@ -13,7 +13,7 @@ pair from that node and the gain node, and the ``conveyor`` bench read a Y→X g
 place of +1. The input stages were rebuilt in the floating current source form (Sobhy and
 Soliman, Section 2.2), with the Y and X pairs closing on the reference input and on the gain
 node that drives the X side of the output pair, so the loop around the output pair is a
-unity-gain follower. The bench now reads a Y→X gain of 0.999 at 4 MHz.
+unity-gain follower. The bench now reads a Y→X gain of 0.994 at 4 MHz.
 
 Compressor current returned through mid
 ---------------------------------------
@@ -51,12 +51,13 @@ Expansion at large swing
 ------------------------
 
 The lag of the followers grows with amplitude (6.0 degrees at 200 mV, 6.9 at 400 mV, 8.0 at
-500 mV and 9.8 at 600 mV), which is an expansion rather than a compression. At code 0 the swing
-settles only near 534 mV (``startup.amp_init_mv``), with v1 at 613 mV, past the input range of
-±0.55 V, and the frequency falls to 3.57 MHz. The architecture allows 460 mV at code 0. The
-input floating current sources need more overdrive and tail current, or source degeneration, to
-stay linear over that swing. This is not fixed in the first cut and is listed in
-``signoff/pending``.
+500 mV and 9.8 at 600 mV), which is an expansion rather than a compression. Before the lead
+network was split, the swing at code 0 settled only near 534 mV, with v1 at 613 mV, past the
+input range of ±0.55 V, and the frequency fell to 3.57 MHz. With the split network the
+``startup`` bench reads 483 mV at tt, 248 mV at slow and 722 mV at fast, against the 460 mV
+that the architecture allows at code 0. The input floating current sources need more overdrive
+and tail current, or source degeneration, to stay linear over that swing. This is not fixed in
+the first cut and is listed in ``signoff/pending``.
 
 Phase wrap in the stability bench
 ---------------------------------
@@ -78,15 +79,29 @@ Three traps of the ``.control`` language cost runs:
 Solver options
 --------------
 
-ngspice stops now and then with "timestep too small, trouble with node vdd" within 10 ns of a
-clock edge. The stop was reproduced in a deck of ``lvlup``, ``strongarm`` and ``lvldn`` alone
-at ``reltol=1e-3``, at 27 us. It did not occur with the level shifter alone, nor with the
-comparator driven through 200 Ohm by an ideal clock of 1 or 3 ns edges, and ``itl4`` of 50 or
-100 did not help. With ``reltol=1e-3`` the ``cal`` run stopped at 113.008 us with either
-``trtol``, and with ``reltol=3e-4`` it ran to the end, so the project runs ``method=gear
-reltol=3e-4``. The cause inside the devices is not found. A maximum step of 4 ns in place of
-2 ns moved the frequency by +0.4 % at either ``trtol``, so the benches keep 2 ns.
+ngspice stopped now and then with "timestep too small, trouble with node vdd" within 10 ns of
+a clock edge of the comparator. The stop was reproduced in a deck of ``lvlup``, ``strongarm``
+and ``lvldn`` alone at ``reltol=1e-3`` (at 27 us), and in the ``peakdet`` bench at
+``reltol=3e-4`` (at 7.75 us, with an ideal clock). It did not occur with the level shifter
+alone over 300 edges. Raising ``itl4`` to 50 or 100, ``gmin``, ``rshunt`` and a wider
+``vntol`` did not help, and a larger ``trtol`` made it come earlier, so the Newton iteration,
+not the truncation error, fails. The node that ngspice names is the first of the circuit that
+does not converge, so it moves when the netlist is reordered. With ``abstol=1e-9`` in place of
+the default 1 pA, both decks run to the end. The benches run ``method=gear reltol=3e-4
+abstol=1e-9``. With ``reltol=1e-3`` and ``abstol=1e-9`` the ``startup`` bench still stopped at
+48 us. A maximum step of 4 ns in place of 2 ns moved the frequency by +0.4 %, so the benches
+keep 2 ns.
 
 About 60 % of the time points of the ``cal`` run fall within 30 ns of the clock edges, where
 the level shifter and the comparator switch, so the clock costs more than the oscillator. The
-``cal`` run at tt takes 22 min of CPU, over the 20 min that the run-time budget allows.
+``cal`` run at tt took 22 min of CPU, over the 20 min that the run-time budget allows. It
+takes 18 min with its start moved 11 us earlier and an input queue of 1024 events for
+d_cosim, whose notes advise a queue above two events per largest step in a clock period. At
+slow it still takes more than 45 min.
+
+Repeated time samples
+---------------------
+
+ngspice can write the same time twice at a breakpoint, and the waveform reader rejected the
+first calibration run at ``reltol=3e-4`` because time did not increase. The reader now keeps
+the later of two samples at one time and still fails on time that runs backwards.

@@ -130,22 +130,15 @@ def test_run_with_a_known_threshold(tmp_path):
     assert figures["margin_lsb"] == pytest.approx(13.0, abs=0.2)
 
 
-def test_run_near_the_bottom_of_the_range(tmp_path):
-    write_run(tmp_path, threshold=3.0, per_code=1e5)
+# the margin is taken to the nearer end of the range, whichever it is
+@pytest.mark.parametrize("threshold, rate_code8, margin", [(3.0, -0.5, 3.0), (24.0, 1.6, 7.0)])
+def test_run_near_either_end_of_the_range(tmp_path, threshold, rate_code8, margin):
+    write_run(tmp_path, threshold=threshold, per_code=1e5)
     figures, reasons = growth.mismatch(tmp_path)
     assert reasons == []
-    assert figures["rate_code8_per_us"] == pytest.approx(-0.5, rel=0.03)
-    assert figures["th_code"] == pytest.approx(3.0, abs=0.2)
-    assert figures["margin_lsb"] == pytest.approx(3.0, abs=0.2)
-
-
-def test_run_near_the_top_of_the_range(tmp_path):
-    write_run(tmp_path, threshold=24.0, per_code=1e5)
-    figures, reasons = growth.mismatch(tmp_path)
-    assert reasons == []
-    assert figures["rate_code8_per_us"] == pytest.approx(1.6, rel=0.03)
-    assert figures["th_code"] == pytest.approx(24.0, abs=0.2)
-    assert figures["margin_lsb"] == pytest.approx(7.0, abs=0.2)
+    assert figures["rate_code8_per_us"] == pytest.approx(rate_code8, rel=0.03)
+    assert figures["th_code"] == pytest.approx(threshold, abs=0.2)
+    assert figures["margin_lsb"] == pytest.approx(margin, abs=0.2)
 
 
 def test_run_that_never_starts(tmp_path):

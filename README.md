@@ -31,14 +31,53 @@ bits 4 to 0 for 32 cycles each, and raises done 178 cycles after reset release.
 
 ## Results
 
-Figures from the schematic (cells netlisted by xschem, the kit's models with junction areas
-and estimated wire loads) at tt (3.3 V, 27 C), as printed by
-`signoff sim signoff/quadosc.toml BENCH --corner tt` on the bench named in each row. No layout
-is drawn yet, so no figure comes from an extracted netlist, and the rows that the
-specification sets on the extracted core are shown on the schematic. The model, the logic's
-flow and the mismatch run at slow are not in this table; see the open items below.
+Cells are netlisted by xschem and simulated with the kit's models, junction areas and
+estimated wire loads. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, −40 C, wcs passives) and
+fast (ff, 3.6 V, 85 C, bcs passives). No layout is drawn yet, so the rows that the
+specification sets on the extracted core are shown on the schematic.
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/quadosc.toml` with the schematic netlists
+(no extracted layout yet). The tt column of the `cal` rows comes from
+`signoff sim signoff/quadosc.toml cal --corner tt` on this revision, and the fast column from
+the `signoff run` just before the `cal` bench's start was moved 11 us earlier.
+
+| Row | Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| function_tt | cal.quad_err_deg | at most 5 deg | 0.44 | | |
+| function | cal.done_us | at most 200 us | 178.0 | time-out | 178.0 |
+| supply_current | startup.idd_ma | at most 2.5 mA | 1.49 | | |
+| frequency | cal.freq_err_pct | within 6 % | 0.69 (−0.69 signed) | time-out | 0.60 (−0.60) |
+| startup | startup.t90_us | at most 15 us | 3.97 | 4.23 | 2.24 |
+| amplitude | cal.amp_mv | 180 to 300 mV | 204 | time-out | 210 |
+| thd | cal.thd_dbc | at most −35 dBc | −55.0 | time-out | −57.4 |
+| mismatch_start | mc.starts | every seed | | 19 of 20 | |
+| mismatch_margin | mc.margin_lsb | at least 2 LSB | | 0.57 (seed 13) | |
+| phase_margin_a | stab.pm_a_deg | at least 55 deg | 64.5 | 62.7 | 64.9 |
+| phase_margin_b | stab.pm_b_deg | at least 55 deg | 67.8 | 69.8 | 66.7 |
+| phase_margin_c | stab.pm_c_deg | at least 55 deg | 71.4 | 71.0 | 72.4 |
+| bias_startup | bias.start_us | at most 5 us | 0.036 | 0.039 | 0.032 |
+| model rows, logic rows, flow rows | | | not built | | |
+| thd_stretch | cal.thd_dbc | at most −45 dBc | −55.0 | | |
+| startup_stretch | startup.t90_us | at most 8 us | 3.97 | | |
+| peakdet_threshold (own) | peakdet.thr_err_mv | within ±10 mV | −0.75 | solver stop | solver stop |
+| r4dac_monotonic (own) | r4dac.monotonic | 1 | 1 | 1 | 1 |
+| r4dac_dnl (own) | r4dac.dnl_max_lsb | at most 0.5 LSB | 0.48 | 1.05 | 0.33 |
+| mid_ripple (own) | startup.mid_ripple_mv | at most 2 mV | 23.6 | 12.1 | 40.6 |
+| bias_good_supply (own) | bias.bgood_vdd_v | 2.4 to 2.9 V | 2.58 | 2.49 | 2.75 |
+| level_shift_off (own) | lvlshift.off_max_v | at most 0.3 V | 0.0 | 0.0 | 0.0 |
+
+The calibration ends at code 10 at tt and at code 16 at fast, and the swing at code 0 is
+483 mV at tt (`startup.amp_init_mv`). The mismatch run at slow reads threshold codes from 4.5
+to 14.2 for 19 seeds, so the threshold moves down with the corner. Seed 13 reads 0.57 and
+starts too slowly, so both mismatch rows are open. A solver stop is an ngspice "timestep too
+small" at a comparator clock edge (see the design notes).
+
+CPU time of one run at tt on this machine, by `/usr/bin/time` around
+`signoff sim ... --corner tt` (around ngspice on the generated deck for `startup`): `cal`
+18 min, `startup` 3.1 min, `peakdet` 42 s, `conveyor` 7 s, `bias` 3.6 s, `lvlshift` 3.2 s,
+`stab` 1.9 s and `r4dac` 1.0 s. One `mc` seed takes about 4 min at slow. At slow the `cal`
+run took more than 45 min before its start was moved, and it runs past its time limit of
+30 min, which is an open item. `.ci/run` prints its own wall and CPU time at the end.
 
 ![v1, v2 and done through a calibration at tt](doc/plots/cal_tt.png)
 
