@@ -10,18 +10,18 @@ successive search trims R4 to the smallest excess gain whose swing still reaches
 reference, so a soft compression in one conveyor, not clipping, holds the amplitude.
 
 ```
-                 +-------------------------- oscillator --------------------------+
+                 +------------------------ quadosc, 3.3 V ------------------------+
                  |                                                                |
-  ibias -->------|--> bias (constant gm, start-up, bias-good) --> conveyor bias   |
+  en ----------->|--> bias (constant gm, start-up, bias-good) --> conveyor bias   |
                  |                                                                |
-                 |   v2 --[cc_a Y]  cc_a X --- R4 ladder (r4dac) --- mid          |
+                 |   v2 --[cc_a Y]  cc_a X --- R4 || Ca --- mid     cc_a Z --> v2 |
                  |   xa --[cc_b Y]  cc_b X --- R1 || Cl --- mid     cc_b Z --> v1 |
                  |   v1 --[cc_c Y]  cc_c X --- R3 || Cl3 -- mid     cc_c Z --> v2 |
                  |   v2 --- R2 --- mid,  C1: v1 -- mid,  C2: v2 -- mid            |
                  +---------+---------------------------+--------------------------+
                            | v2, xa                    ^ code[4:0] (lvlup)
                            v                           |
-                    peakdet (full wave) --> strongarm --> lvldn --> quadosc_cal (1.2 V logic)
+  ibias --> peakdet (full wave) --> strongarm --> lvldn --> quadosc_cal (1.2 V logic)
                                   vref 200 mV --^        clk, rst_n, en --^   --> code, done
 ```
 
@@ -36,10 +36,10 @@ estimated wire loads. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, −40 C, wc
 fast (ff, 3.6 V, 85 C, bcs passives). No layout is drawn yet, so the rows that the
 specification sets on the extracted core are shown on the schematic.
 
-The figures below come from `signoff run signoff/quadosc.toml` with the schematic netlists
-(no extracted layout yet). The tt column of the `cal` rows comes from
-`signoff sim signoff/quadosc.toml cal --corner tt` on this revision, and the fast column from
-the `signoff run` just before the `cal` bench's start was moved 11 us earlier.
+The figures below come from the `signoff run signoff/quadosc.toml` that `.ci/run` made on a
+clean clone of this revision, with the schematic netlists (no extracted layout yet). Its
+verdict is SIGNOFF OPEN. The whole CI run took 30 min of wall time and 149 min of CPU on 8
+cores.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ the `signoff run` just before the `cal` bench's start was moved 11 us earlier.
 | frequency | cal.freq_err_pct | within 6 % | 0.69 (−0.69 signed) | time-out | 0.60 (−0.60) |
 | startup | startup.t90_us | at most 15 us | 3.97 | 4.23 | 2.24 |
 | amplitude | cal.amp_mv | 180 to 300 mV | 204 | time-out | 210 |
-| thd | cal.thd_dbc | at most −35 dBc | −55.0 | time-out | −57.4 |
+| thd | cal.thd_dbc | at most −35 dBc | −55.0 | time-out | −57.3 |
 | mismatch_start | mc.starts | every seed | | 19 of 20 | |
 | mismatch_margin | mc.margin_lsb | at least 2 LSB | | 0.57 (seed 13) | |
 | phase_margin_a | stab.pm_a_deg | at least 55 deg | 64.5 | 62.7 | 64.9 |
@@ -67,8 +67,10 @@ the `signoff run` just before the `cal` bench's start was moved 11 us earlier.
 | level_shift_off (own) | lvlshift.off_max_v | at most 0.3 V | 0.0 | 0.0 | 0.0 |
 
 The calibration ends at code 10 at tt and at code 16 at fast, and the swing at code 0 is
-483 mV at tt (`startup.amp_init_mv`). The mismatch run at slow reads threshold codes from 4.5
-to 14.2 for 19 seeds, so the threshold moves down with the corner. Seed 13 reads 0.57 and
+483 mV at tt (`startup.amp_init_mv`). The mismatch run at slow counts a seed as started when v2
+reaches 100 mV within 6 us of enable, and reads the threshold code from the growth rates at
+codes 24 and 8 while v2 is below 20 mV, each after a decay at code 31. It reads threshold
+codes from 4.5 to 14.2 for 19 seeds. Seed 13 reads 0.57 and
 starts too slowly, so both mismatch rows are open. A solver stop is an ngspice "timestep too
 small" at a comparator clock edge (see the design notes).
 
