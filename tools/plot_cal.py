@@ -1,4 +1,4 @@
-"""Plot v1, v2 and done of a calibration run: python3 tools/plot_cal.py RUN_FOLDER OUT.png"""
+"""Plot v1, v2 and done of a calibration run: python3 -m tools.plot_cal RUN_FOLDER OUT.png"""
 import sys
 from pathlib import Path
 
