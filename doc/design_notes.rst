@@ -71,7 +71,8 @@ ngspice control language
 
 Three traps of the ``.control`` language cost runs:
 
-- ``<`` is a redirection, so a comparison is written ``lt``, ``le``, ``gt`` or ``ge``,
+- ``<`` and ``>`` are redirections (a 28 min ``cal`` run ended in "ambiguous output redirect"
+  at its ``let code`` line), so a comparison is written ``lt``, ``le``, ``gt`` or ``ge``,
 - ``wrdata file_$a`` does not expand the variable, it must be written ``file_{$a}``,
 - parameters from ``.param`` are not visible to ``meas`` in ``.control``, so the deck passes
   them with ``.csparam``.
