@@ -9,7 +9,12 @@ CONFIG := signoff/quadosc.toml
 BENCH ?= cal
 CORNER ?= tt
 
-.PHONY: all schematics netlist logic sim cal test signoff clean
+# python packages live in a virtual environment under build/, first on PATH
+VENV := build/venv
+PYTHON_READY := $(VENV)/ready
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all schematics netlist logic venv sim cal test signoff clean
 
 all: netlist logic
 
@@ -27,18 +32,25 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit $* in $@"; exit 1; }
 
-sim: netlist logic
+venv: $(PYTHON_READY)
+
+$(PYTHON_READY): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+sim: netlist logic venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the main job: calibration at tt, with a plot of v1 and v2
-cal: netlist logic
+cal: netlist logic venv
 	signoff sim $(CONFIG) cal --corner tt; status=$$?; \
 	python3 -m tools.plot_cal build/signoff/quadosc.sim.cal/spec/cal/tt build/cal_tt.png && exit $$status
 
-test:
+test: logic venv
 	python3 -m pytest -q tests
 
-signoff: netlist logic
+signoff: netlist logic venv
 	signoff run $(CONFIG)
 
 clean:
