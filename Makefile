@@ -3,7 +3,7 @@ PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/quadosc.toml
 BENCH ?= cal
@@ -14,15 +14,9 @@ VENV := build/venv
 PYTHON_READY := $(VENV)/ready
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all schematics netlist logic venv sim cal test signoff clean
+.PHONY: all netlist logic venv sim cal test signoff clean
 
 all: netlist logic
-
-# schematics are typed out from the device lists and committed
-schematics: $(CELLS:%=cells/%.sch)
-
-cells/%.sch: cells/%.cir tools/schgen.py
-	python3 tools/schgen.py $< $@
 
 netlist: $(NETLISTS)
 
