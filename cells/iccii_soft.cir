@@ -33,19 +33,21 @@ XM16 z ref spo vdd sg13_hv_pmos w=60u l=0.5u ng=10 ; z side
 * compensation
 XCC x q cap_cmim w=8u l=8u ; 70 fF miller cap, follower crossover near 120 MHz
 
-* compression of the z current: a floating cubic conductance from z to ref
-* an nmos pair between z and ref, each drain fed by a matched pmos source of
-* half the tail, gives a negative conductance -gm/2 with a saturating
-* characteristic; rc gives +1/rc. With gm*rc/2 = 1 the linear parts cancel,
-* and what remains rises with the cube of v(z)-v(ref): 5 % of 1/R2 at 200 mV
-* peak, 11 % at 300 mV, 19 % at 400 mV, towards 2k/rc = 59 % once the pair
-* steers fully. The pair's two drains sit on z and ref, so whatever it takes
-* from z it gives to ref: its signal current returns to mid, as the floating
-* return of the oscillator needs, and the supplies carry none of it
-XMNC snc nr vss vss sg13_hv_nmos w=21u l=1u ng=14 ; 140 uA tail, seven bias diodes
-XMC1 ref z snc vss sg13_hv_nmos w=30u l=1u ng=4 ; 0.3 V overdrive at 70 uA keeps the cube law out to 400 mV
-XMC2 z ref snc vss sg13_hv_nmos w=30u l=1u ng=4 ; z side: current out of z falls as v(z) rises
-XPC1 ref ib vdd vdd sg13_hv_pmos w=35u l=1u ng=7 ; 70 uA, half the tail, into the ref side
-XPC2 z ib vdd vdd sg13_hv_pmos w=35u l=1u ng=7 ; 70 uA, half the tail, into the z side
-XRC z ref vss rppd w=1u l=12.8u b=0 ; 3.38 kohm = 2/gm, the same rppd as the bias resistor, so gm*rc holds over process
+* compression of the z current: two floating pairs whose linear terms cancel
+* by construction. pair n (cross-coupled, full swing) gives -gm/2, pair p
+* (twice the devices and tail, half the swing from the rppd divider) gives
+* +gm/2, so only device ratios set the cancellation, and what remains rises
+* with the cube of v(z)-v(ref) until pair n steers fully. drains sit on z
+* and ref, so the signal current returns to mid
+XMTN sn nr vss vss sg13_hv_nmos w=24u l=1u ng=16 ; 160 uA, eight bias units
+XMTP sp nr vss vss sg13_hv_nmos w=48u l=1u ng=32 ; 320 uA, twice the pair n tail
+XMN1 ref z sn vss sg13_hv_nmos w=48u l=1u ng=12 ; 0.23 V overdrive, steers fully near 0.33 V
+XMN2 z ref sn vss sg13_hv_nmos w=48u l=1u ng=12 ; z side: current into z rises with v(z)
+XMP1 z zh sp vss sg13_hv_nmos w=96u l=1u ng=24 ; two units of XMN1, half the swing
+XMP2 ref ref sp vss sg13_hv_nmos w=96u l=1u ng=24 ; ref side of pair p
+XPC1 ref ib vdd vdd sg13_hv_pmos w=120u l=1u ng=24 ; 240 uA, half of both tails, into ref
+XPC2 z ib vdd vdd sg13_hv_pmos w=120u l=1u ng=24 ; 240 uA into z
+XRD1 z zh vss rppd w=0.5u l=96u b=0 ; 50 kohm, halves the swing for pair p
+XRD2 zh ref vss rppd w=0.5u l=96u b=0 ; 50 kohm, 2 % of 1/R2 as a fixed load
+XCD1 z zh cap_cmim w=9u l=9u ; 0.12 pF trims the divider, cuts the quadrature current of pair p to 1 % of 1/R2
 .ends

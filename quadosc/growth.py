@@ -10,6 +10,7 @@ from quadosc.post import read_columns, read_figures
 
 NOMINAL_FREQUENCY = 3.98e6
 STARTED = 100e-3
+REFERENCE = 200e-3
 SMALL = 20e-3
 FLOOR = 50e-6
 # every code step kicks v2 by 3 to 9 mV, so the first 0.2 us after it is not read
@@ -109,6 +110,20 @@ def margin_lsb(threshold):
     return min(threshold, TOP_CODE - threshold)
 
 
+def calibrated_code(threshold, swing_code0, reference=REFERENCE):
+    """Highest code, as a real number, whose settled swing still reaches the reference.
+
+    The square of the settled swing falls linearly with the code and vanishes at
+    the threshold, so the swing settled at code 0 fixes the slope. A swing below
+    the reference at code 0 gives a negative code: no code reaches it.
+    """
+    if not (np.isfinite(threshold) and np.isfinite(swing_code0) and swing_code0 > 0):
+        raise measure.MeasureError(f"no calibrated code from threshold {threshold} and swing {swing_code0}")
+    if threshold <= 0:
+        return float(threshold)
+    return float(threshold * (1 - (reference / swing_code0) ** 2))
+
+
 def mismatch(folder):
     """Figures of one seed and the reasons for any failing one."""
     time, wave = read_columns(folder / "mc_wave.txt", ["dv"])
@@ -149,10 +164,12 @@ def mismatch(folder):
         try:
             figures["th_code"] = threshold_code(codes, rates)
             figures["margin_lsb"] = margin_lsb(figures["th_code"])
+            figures["cal_code"] = calibrated_code(figures["th_code"], swing[-1])
+            figures["cal_margin_lsb"] = margin_lsb(figures["cal_code"])
         except measure.MeasureError as error:
             reasons.append(str(error))
-    if "margin_lsb" not in figures:
-        figures["margin_lsb"] = -1
+    for name in ("margin_lsb", "cal_margin_lsb"):
+        figures.setdefault(name, -1)
     return figures, reasons
 
 

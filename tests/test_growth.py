@@ -117,6 +117,24 @@ def test_margin_to_the_nearer_end(threshold, margin):
     assert growth.margin_lsb(threshold) == pytest.approx(margin)
 
 
+# the calibrated code follows the square of the code-0 swing against the reference
+@pytest.mark.parametrize("threshold, swing, code", [(13.0, 0.3, 13.0 * 5 / 9), (28.0, 0.25, 10.08),
+                                                    (30.0, 0.6, 30.0 * 8 / 9), (-2.0, 0.05, -2.0)])
+def test_calibrated_code(threshold, swing, code):
+    assert growth.calibrated_code(threshold, swing) == pytest.approx(code, abs=1e-9)
+
+
+def test_calibrated_code_below_the_reference_is_negative():
+    assert growth.calibrated_code(3.0, 0.141) < 0
+    assert growth.calibrated_code(3.0, 0.141) == pytest.approx(-3.04, abs=0.01)
+
+
+@pytest.mark.parametrize("swing", [0.0, -0.2, math.nan])
+def test_calibrated_code_without_a_swing_fails(swing):
+    with pytest.raises(measure.MeasureError):
+        growth.calibrated_code(13.0, swing)
+
+
 # whole runs
 
 def test_run_with_a_known_threshold(tmp_path):
@@ -128,6 +146,8 @@ def test_run_with_a_known_threshold(tmp_path):
     assert figures["rate_code24_per_us"] == pytest.approx(-1.1, rel=0.03)
     assert figures["th_code"] == pytest.approx(13.0, abs=0.2)
     assert figures["margin_lsb"] == pytest.approx(13.0, abs=0.2)
+    assert figures["cal_code"] == pytest.approx(13.0 * 5 / 9, abs=0.2)
+    assert figures["cal_margin_lsb"] == pytest.approx(13.0 * 5 / 9, abs=0.2)
 
 
 # the margin is taken to the nearer end of the range, whichever it is
