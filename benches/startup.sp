@@ -3,7 +3,7 @@ startup: supply ramp and enable edge at code 0
 .include cells/quadosc.sp
 
 .param tramp=5u ten=10u
-.csparam ten={ten}
+.csparam ten={ten} vsupply={vdd}
 
 * supplies
 vsup vsup 0 pwl(0 0 {tramp} {vdd})
@@ -38,7 +38,7 @@ ccmp cmp 0 5f
 cbg bgood 0 5f
 
 .control
-save v(v1) v(v2) v(xq.mid) i(vsup)
+save v(v1) v(v2) v(xq.mid) v(xq.run) i(vsup)
 tran 2n 50u 0 2n
 
 let dv = v(v2) - v(xq.mid)
@@ -47,8 +47,12 @@ meas tran vlow min dv from=45u to=50u
 let amp = (vhigh - vlow) / 2
 let level = 0.9 * amp
 let depth = -level
-meas tran tup when dv=level rise=1
-meas tran tdown when dv=depth fall=1
+* the conveyors' own turn-on kicks v2 while the clamps still hold it, so the
+* crossings are taken once run releases the clamps
+let half = vsupply / 2
+meas tran trun when v(xq.run)=half rise=1
+meas tran tup when dv=level rise=1 from=$&trun
+meas tran tdown when dv=depth fall=1 from=$&trun
 * the earlier of the two crossings; ngspice reads < as a redirection
 let t90 = tup * (tup le tdown) + tdown * (tup gt tdown)
 let t90_us = (t90 - ten) * 1e6

@@ -46,7 +46,7 @@ XDI gdb gd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; delay inverter
 XDJ gdb gd vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; delay inverter
 XDN dly gdb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; fast fall
 XDP dly gdb vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 ; slow rise, masks the current overshoot after the start-up kick
-XCD dly vss cap_cmim w=12u l=12u ; 0.2 pF delay cap
+XCD dly vss cap_cmim w=27u l=27u ; 1 pF delay cap holds the clamps about 1 us, until the conveyors have settled from their own turn-on
 XBI bgb dly vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; bias-good buffer
 XBJ bgb dly vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; bias-good buffer
 XBN bgood bgb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; bias-good buffer
