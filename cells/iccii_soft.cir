@@ -49,17 +49,21 @@ XCC x q cap_cmim w=8u l=8u ; 70 fF miller cap, follower crossover near 120 MHz
 * by construction. pair n (cross-coupled, full swing) gives -gm/2, pair p
 * (twice the devices and tail, half the swing from the rppd divider) gives
 * +gm/2, so only device ratios set the cancellation, and what remains rises
-* with the cube of v(z)-v(ref) until pair n steers fully. drains sit on z
-* and ref, so the signal current returns to mid
+* with the cube of v(z) until pair n steers fully. drains sit on z and
+* ref, so the signal current returns to mid. both pairs are referred to
+* zlp, the mean of z, because a dc offset of v2 would otherwise raise
+* their conductance with its square and pull th down at every seed
 XMTN sn nr vss vss sg13_hv_nmos w=18u l=1u ng=12 ; 120 uA, six bias units
 XMTP sp nr vss vss sg13_hv_nmos w=36u l=1u ng=24 ; 240 uA, twice the pair n tail
 XMN1 ref z sn vss sg13_hv_nmos w=36u l=1u ng=9 ; 0.23 V overdrive, steers fully near 0.33 V
-XMN2 z ref sn vss sg13_hv_nmos w=36u l=1u ng=9 ; z side: current into z rises with v(z)
+XMN2 z zlp sn vss sg13_hv_nmos w=36u l=1u ng=9 ; z side: current into z rises with v(z)
 XMP1 z zh sp vss sg13_hv_nmos w=72u l=1u ng=18 ; two units of XMN1, half the swing
-XMP2 ref ref sp vss sg13_hv_nmos w=72u l=1u ng=18 ; ref side of pair p
+XMP2 ref zlp sp vss sg13_hv_nmos w=72u l=1u ng=18 ; ref side of pair p
 XPC1 ref ib vdd vdd sg13_hv_pmos w=90u l=1u ng=18 ; 180 uA, half of both tails, into ref
 XPC2 z ib vdd vdd sg13_hv_pmos w=90u l=1u ng=18 ; 180 uA into z
 XRD1 z zh vss rppd w=0.5u l=96u b=0 ; 50 kohm, halves the swing for pair p
-XRD2 zh ref vss rppd w=0.5u l=96u b=0 ; 50 kohm, 2 % of 1/R2 as a fixed load
+XRD2 zh zlp vss rppd w=0.5u l=96u b=0 ; 50 kohm, 2 % of 1/R2 as a fixed load
 XCD1 z zh cap_cmim w=7.8u l=7.8u ; 0.09 pF trims the divider, cuts the quadrature current of pair p to 1 % of 1/R2
+XRLP z zlp vss rppd w=0.5u l=190u b=0 ; 100 kohm and 5 pF take the mean of z, corner near 300 kHz
+XCLP zlp ref cap_cmim w=58u l=58u ; 5 pF
 .ends

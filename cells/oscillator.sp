@@ -10,12 +10,12 @@ xccc vdd vss v1 xc xc v2 mid ib_c iccii
 * r1 and r3 with their lead caps: the followers of cc_a, cc_b and cc_c lag
 * about 5 to 6 degrees each at w0, which adds excess gain. cl3 = 1.8 pF on
 * r3 cancels the lag of cc_c alone, so that v2 follows v1 by 90 degrees;
-* cl = 1.8 pF on r1 cancels part of the other two and puts th near 15 at
-* tt, 12 at slow and 17 at fast.
+* cl = 1.55 pF on r1 cancels part of the other two and puts th near 15 at
+* tt, 13 at slow and 16 at fast.
 * rls and rls3 = 1 kohm keep the caps off the x nodes above 30 MHz, so the
 * followers keep their phase margin (cc_b: 50 degrees without, 69 with)
 xr1 xb mid vss rppd w=2u l=15.16u m=1 b=0
-xcl xls mid cap_cmim w=34.6u l=34.6u m=1
+xcl xls mid cap_cmim w=32.1u l=32.1u m=1
 xrls xb xls vss rppd w=2u l=7.5u m=1 b=0
 xr2 v2 mid vss rppd w=2u l=15.16u m=1 b=0
 xr3 xc mid vss rppd w=2u l=15.16u m=1 b=0
