@@ -1,4 +1,5 @@
 * oscillator core: three conveyors, resistors and capacitors all returning to mid
+.include cells/oscillator_network.sp
 
 .subckt oscillator vdd vss mid tap v1 v2 xa ib_a ib_b ib_c run runb d0 d1 d2 d3 d4
 
@@ -7,47 +8,7 @@ xcca vdd vss v2 xa xa v2 mid ib_a iccii_soft
 xccb vdd vss xa xb xb v1 mid ib_b iccii
 xccc vdd vss v1 xc xc v2 mid ib_c iccii
 
-* r1 and r3 with their lead caps: the followers of cc_a, cc_b and cc_c lag
-* about 6 degrees each at w0 (4.2 ns), which would add excess gain and put
-* th near 43. cl3 = 1.8 pF on r3 cancels the lag of cc_c alone, so that
-* v2 follows v1 by 90 degrees; cl = 4.5 pF on r1 cancels the other two.
-* rls and rls3 = 1 kohm keep the caps off the x nodes above 30 MHz, so the
-* followers keep their phase margin (cc_b: 50 degrees without, 69 with)
-xr1 xb mid vss rppd w=2u l=15.16u m=1 b=0
-xcl xls mid cap_cmim w=54.5u l=54.5u m=1
-xrls xb xls vss rppd w=2u l=7.5u m=1 b=0
-xr2 v2 mid vss rppd w=2u l=15.16u m=1 b=0
-xr3 xc mid vss rppd w=2u l=15.16u m=1 b=0
-xcl3 xls3 mid cap_cmim w=35u l=35u m=1
-xrls3 xc xls3 vss rppd w=2u l=7.5u m=1 b=0
-
-* r4 trim ladder, with its lead cap: the follower lag of cc_a (4.2 ns) in
-* the negative resistance term lowers w by sin(lag)*R2/R4, about 5 %;
-* ca = 2.2 pF gives r4*ca near 4.2 ns over the middle of the codes
-xr4 vdd vss xa mid d0 d1 d2 d3 d4 r4dac
-xca xa mid cap_cmim w=38u l=38u m=1
-
-* c1, c2: three 6.66 pf units each, MIM.g allows 5625 um2 a device
-* bottom plates on mid keep their substrate capacitance off v1 and v2
-xc1a v1 mid cap_cmim w=66.6u l=66.6u m=1
-xc1b v1 mid cap_cmim w=66.6u l=66.6u m=1
-xc1c v1 mid cap_cmim w=66.6u l=66.6u m=1
-xc2a v2 mid cap_cmim w=66.6u l=66.6u m=1
-xc2b v2 mid cap_cmim w=66.6u l=66.6u m=1
-xc2c v2 mid cap_cmim w=66.6u l=66.6u m=1
-
-* start clamps: v2 on mid, v1 on the tap 50 mV above it, until run
-xsw2n v2 runb mid vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
-xsw2p v2 run mid vdd sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-xsw1n v1 runb tap vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
-xsw1p v1 run tap vdd sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-
-* estimated wire loads
-xwv1 v1 vss cparasitic c=40f
-xwv2 v2 vss cparasitic c=60f
-xwxa xa vss cparasitic c=40f
-xwxb xb vss cparasitic c=20f
-xwxc xc vss cparasitic c=20f
-xwmid mid vss cparasitic c=100f
+* the stab bench opens each follower loop around this same network
+xnet vdd vss mid tap v1 v2 xa xb xc run runb d0 d1 d2 d3 d4 oscillator_network
 
 .ends oscillator
