@@ -1,47 +1,40 @@
-* follower loop gain of cc_a, cc_b and cc_c in place
+stab: follower loop gain of cc_a, cc_b and cc_c in place, codes 0 and 31
+.include cells/oscillator_network.sp
 
-vdd vdd 0 {vdd}
+.param code=0
 
-* mid divider and bypass
-* kept stiff, because the operating point latches with mid near vdd behind a
-* 2.6 kOhm divider once the conveyors' error currents return through it
-xrt vdd mid 0 rppd w=20u l=40u b=0
-xrb mid 0 0 rppd w=20u l=40u b=0
-xcm mid 0 cap_cmim w=30u l=30u
+* supply, enable, detector bias
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+ven en_src 0 {vdd}
+ren en_src en 1k
+vib ib_src 0 {vdd}
+iib ib_src ibias 10u
+rib ib_src ibias 1meg
 
-* bias sinks, 20 uA each
-ibref vdd nb 20u
-rbref nb 0 1meg
-xmnb nb nb 0 0 sg13_hv_nmos w=2u l=1u ng=2
-xmba iba nb 0 0 sg13_hv_nmos w=2u l=1u ng=2
-xmbb ibb nb 0 0 sg13_hv_nmos w=2u l=1u ng=2
-xmbc ibc nb 0 0 sg13_hv_nmos w=2u l=1u ng=2
+* both ends of the ladder: every bit low or every bit high
+vcode code_src 0 {code*vdd/31}
+rc0 code_src d0 1k
+rc1 code_src d1 1k
+rc2 code_src d2 1k
+rc3 code_src d3 1k
+rc4 code_src d4 1k
 
-* conveyors, each loop opened by a series source from x to xs
-xcca vdd 0 v2 xa xa_s v2 mid iba iccii_soft
-xccb vdd 0 xa xb xb_s v1 mid ibb iccii
-xccc vdd 0 v1 xc xc_s v2 mid ibc iccii
+xmid vdd 0 mid tap midgen
+xbias vdd 0 en ib_a ib_b ib_c bgood run runb bias
+
+* conveyors, each loop opened by a series source from x to its sense pin
+xcca vdd 0 v2 xa xa_s v2 mid ib_a iccii_soft
+xccb vdd 0 xa xb xb_s v1 mid ib_b iccii
+xccc vdd 0 v1 xc xc_s v2 mid ib_c iccii
 vinja xa_s xa dc 0 ac 0
 vinjb xb_s xb dc 0 ac 0
 vinjc xc_s xc dc 0 ac 0
 
-* oscillator passives
-* r4 as the ladder itself at code 0, so its switch capacitance loads xa
-xr4 vdd 0 xa mid 0 0 0 0 0 r4dac
-xr1 xb mid 0 rppd w=2u l=15.1u b=0
-xcl xls mid cap_cmim w=54.5u l=54.5u
-xrls xb xls 0 rppd w=2u l=7.5u b=0
-xca xa mid cap_cmim w=38u l=38u
-xr2 v2 mid 0 rppd w=2u l=15.1u b=0
-xr3 xc mid 0 rppd w=2u l=15.1u b=0
-xcl3 xls3 mid cap_cmim w=35u l=35u
-xrls3 xc xls3 0 rppd w=2u l=7.5u b=0
-xc1a v1 mid cap_cmim w=66.7u l=66.7u
-xc1b v1 mid cap_cmim w=66.7u l=66.7u
-xc1c v1 mid cap_cmim w=66.7u l=66.7u
-xc2a v2 mid cap_cmim w=66.7u l=66.7u
-xc2b v2 mid cap_cmim w=66.7u l=66.7u
-xc2c v2 mid cap_cmim w=66.7u l=66.7u
+xnet vdd 0 mid tap v1 v2 xa xb xc run runb d0 d1 d2 d3 d4 oscillator_network
+xpk vdd 0 v2 xa mid ibias pk rep peakdet
+
+* front end buffer gates
 cload1 v1 0 0.1p
 cload2 v2 0 0.1p
 
@@ -49,49 +42,35 @@ cload2 v2 0 0.1p
 * inductors that are open above 1 MHz and leave the loop crossover untouched
 lhold1 v1 mid 1
 lhold2 v2 mid 1
-.nodeset v(mid)=1.65 v(v1)=1.65 v(v2)=1.65 v(xa)=1.65 v(xb)=1.65 v(xc)=1.65
-+ v(xcca.q)=1.65 v(xccb.q)=1.65 v(xccc.q)=1.65
+.nodeset v(v1)=1.65 v(v2)=1.65 v(xa)=1.65 v(xb)=1.65 v(xc)=1.65
 
 .control
-set num_threads=1
-op
-print v(xa) v(xb) v(xc) v(v1) v(v2) v(mid)
-save xa xa_s xb xb_s xc xc_s
+save xa xa_s xb xb_s xc xc_s mid vdd bgood run xbias.vn
+foreach level 0 31
+  alterparam code=$level
+  reset
+  op
+  let mid_offset_mv = 1e3*(v(mid) - v(vdd)/2)
+  echo "code_{$level}_mid_offset_mv = $&mid_offset_mv"
+  print v(bgood) v(run) v(xbias.vn) v(xa) v(xb) v(xc)
 
-alter vinja acmag=1
-ac dec 40 1e5 2e9
-let ta = -v(xa)/v(xa_s)
-let ma = mag(ta)
-meas ac fu_a when ma=1 fall=1
-let pha = 180 + cph(ta)*180/pi
-meas ac pha_u find pha when ma=1 fall=1
-* continuous phase may start a turn away; fold the margin into -180 to 180
-let pm_a_deg = pha_u - 360*floor((pha_u + 180)/360)
-echo "pm_a_deg = $&pm_a_deg"
-alter vinja acmag=0
+  alter vinja acmag=1
+  ac dec 40 1e5 2e9
+  let loop = -v(xa)/v(xa_s)
+  wrdata stab_a_code{$level}.txt real(loop) imag(loop)
+  alter vinja acmag=0
 
-alter vinjb acmag=1
-ac dec 40 1e5 2e9
-let tb = -v(xb)/v(xb_s)
-let mb = mag(tb)
-meas ac fu_b when mb=1 fall=1
-let phb = 180 + cph(tb)*180/pi
-meas ac phb_u find phb when mb=1 fall=1
-* continuous phase may start a turn away; fold the margin into -180 to 180
-let pm_b_deg = phb_u - 360*floor((phb_u + 180)/360)
-echo "pm_b_deg = $&pm_b_deg"
-alter vinjb acmag=0
+  alter vinjb acmag=1
+  ac dec 40 1e5 2e9
+  let loop = -v(xb)/v(xb_s)
+  wrdata stab_b_code{$level}.txt real(loop) imag(loop)
+  alter vinjb acmag=0
 
-alter vinjc acmag=1
-ac dec 40 1e5 2e9
-let tc = -v(xc)/v(xc_s)
-let mc = mag(tc)
-meas ac fu_c when mc=1 fall=1
-let phc = 180 + cph(tc)*180/pi
-meas ac phc_u find phc when mc=1 fall=1
-* continuous phase may start a turn away; fold the margin into -180 to 180
-let pm_c_deg = phc_u - 360*floor((phc_u + 180)/360)
-echo "pm_c_deg = $&pm_c_deg"
-
+  alter vinjc acmag=1
+  ac dec 40 1e5 2e9
+  let loop = -v(xc)/v(xc_s)
+  wrdata stab_c_code{$level}.txt real(loop) imag(loop)
+  alter vinjc acmag=0
+end
 .endc
 .end
