@@ -1,60 +1,80 @@
-* iccii and iccii_soft in isolation: gains, x resistance, delay, compression
+conveyor: iccii and iccii_soft in isolation, gains over the swing, x resistance, lag, compression
 
-vdd vdd 0 {vdd}
-vdds vdds 0 {vdd}
-vmid mid 0 {vdd/2}
+.param amp=0.2 f0=3.98e6
 
-* 20 uA bias sinks
-ibref vdd nb 20u
-xmnb nb nb 0 0 sg13_hv_nmos w=3u l=1u ng=2
-xmba iba nb 0 0 sg13_hv_nmos w=3u l=1u ng=2
-xmbs ibs nb 0 0 sg13_hv_nmos w=3u l=1u ng=2
-xmbh ibh nb 0 0 sg13_hv_nmos w=3u l=1u ng=2
+* supply, enable, mid
+* mid is the reference of every sweep here, so it comes from a 100 Ohm source at
+* half of vdd; behind the midgen divider the operating point fails at slow
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+ven en_src 0 {vdd}
+ren en_src en 1k
+vmid mid_src 0 {vdd/2}
+rmid mid_src mid 100
+xbias vdd 0 en ib_a ib_b ib_c bgood run runb bias
 
-* y through 1 kOhm, x loaded by 2 kOhm; the plain z held on mid by a meter,
-* the soft z on y as cc_a has it, so its cubic conductance sees the swing
-vin vs mid dc 0 ac 1 sin(0 {amp} 3.98e6)
-.param amp=0.2
+* own supply meters
+vddp vdd vddp 0
+vdds vdd vdds 0
+vddh vdd vddh 0
+
+* plain conveyor: y through 1 kOhm, x on r1 to mid, z held on mid by a meter
+vin vs mid dc 0 ac 1 sin(0 {amp} {f0})
 rin vs y 1k
-
-xplain vdd 0 y xp xp zp mid iba iccii
+xplain vddp 0 y xp_pin xp zp mid ib_b iccii
+vmxp xp_pin xp 0
 xrp xp xpl 0 rppd w=2u l=15.16u b=0
 vxp xpl mid 0
 vzp zp mid 0
+ixp mid xp dc 0
 
-vins ys mid dc 0 ac 1 sin(0 {amp} 3.98e6)
-xsoft vdds 0 ys xs xs zs mid ibs iccii_soft
-* a second soft conveyor at twice the swing, as at the initial code
-vinh yh mid dc 0 sin(0 {2*amp} 3.98e6)
-xsofth vdds 0 yh xh xh zh mid ibh iccii_soft
-xrh xh xhl 0 rppd w=2u l=15.16u b=0
-vxh xhl mid 0
-vzh zh yh 0
+* soft conveyor with z on y as cc_a has it, so its cubic conductance sees the
+* swing; y through 100 Ohm, because the z current returns through the source
+rins vs ys 100
+xsoft vdds 0 ys xs_pin xs ys_z mid ib_a iccii_soft
+vmxs xs_pin xs 0
+vzs ys_z ys 0
 xrs xs xsl 0 rppd w=2u l=15.16u b=0
 vxs xsl mid 0
-vzs zs ys 0
+ixs mid xs dc 0
+
+* a second soft conveyor at twice the swing, as at the initial code
+vinh vh mid dc 0 sin(0 {2*amp} {f0})
+rinh vh yh 100
+xsofth vddh 0 yh xh xh yh_z mid ib_c iccii_soft
+vzh yh_z yh 0
+xrh xh xhl 0 rppd w=2u l=15.16u b=0
+vxh xhl mid 0
 
 .control
 save all
 op
-let idd_ua = -i(vdd)*1e6 - 20
-let idd_soft_ua = -i(vdds)*1e6/2
-let vos_mv = (v(xp)-v(mid))*1e3
-let vos_soft_mv = (v(xs)-v(mid))*1e3
+let idd_ua = i(vddp)*1e6
+let idd_soft_ua = i(vdds)*1e6
+let vos_mv = 1e3*(v(xp) - v(mid))
+let vos_soft_mv = 1e3*(v(xs) + v(ys) - 2*v(mid))
 echo "idd_ua = $&idd_ua"
 echo "idd_soft_ua = $&idd_soft_ua"
 echo "vos_mv = $&vos_mv"
 echo "vos_soft_mv = $&vos_soft_mv"
-print v(xplain.q) v(xsoft.q) v(xplain.sny) v(xplain.spy) v(xplain.sno) v(xplain.spo)
 
-dc vin -0.6 0.6 0.01
-let gx = deriv(v(xp))/deriv(v(y))
-let gz = deriv(i(vzp))/deriv(i(vxp))
-meas dc gain_yx find gx at=0
-meas dc gain_xz find gz at=0
-meas dc x_m55 find v(xp) at=-0.55
-meas dc x_p55 find v(xp) at=0.55
+* static sweeps: y over the swing, then a current into each x
+dc vin -0.9 0.9 5m
+let yp = v(y) - v(mid)
+let xpv = v(xp) - v(mid)
+let ys_v = v(ys) - v(mid)
+let xs_v = v(xs) - v(mid)
+wrdata conveyor_swing.txt yp xpv i(vmxp) i(vzp) ys_v xs_v
+dc ixp -100u 100u 2u
+let xpv = v(xp) - v(mid)
+let yp = v(y) - v(mid)
+wrdata conveyor_rx.txt i(vmxp) xpv yp
+dc ixs -100u 100u 2u
+let xs_v = v(xs) - v(mid)
+let ys_v = v(ys) - v(mid)
+wrdata conveyor_rx_soft.txt i(vmxs) xs_v ys_v
 
+* lag at w0
 ac dec 20 1e5 1e9
 let hv = v(xp)/v(y)
 let hi = i(vzp)/i(vxp)
@@ -75,8 +95,8 @@ meas ac gxz_soft_4m find mhis at=3.98e6
 meas ac phxz_soft_4m find phis at=3.98e6
 meas ac phyx_soft_4m find phvs at=3.98e6
 
+* compression of the current paths, fundamentals over 12 whole cycles
 tran 1n 6.2u 0 1n
-* fundamentals by correlation over 12 whole cycles
 let wt = 2*pi*3.98e6*time
 let zs_s = i(vzs)*sin(wt)
 let zs_c = i(vzs)*cos(wt)
@@ -86,6 +106,10 @@ let zp_s = i(vzp)*sin(wt)
 let zp_c = i(vzp)*cos(wt)
 let xp_s = i(vxp)*sin(wt)
 let xp_c = i(vxp)*cos(wt)
+let zh_s = i(vzh)*sin(wt)
+let zh_c = i(vzh)*cos(wt)
+let xh_s = i(vxh)*sin(wt)
+let xh_c = i(vxh)*cos(wt)
 meas tran a1 integ zs_s from=3u to=6.01508u
 meas tran a2 integ zs_c from=3u to=6.01508u
 meas tran a3 integ xs_s from=3u to=6.01508u
@@ -94,19 +118,15 @@ meas tran a5 integ zp_s from=3u to=6.01508u
 meas tran a6 integ zp_c from=3u to=6.01508u
 meas tran a7 integ xp_s from=3u to=6.01508u
 meas tran a8 integ xp_c from=3u to=6.01508u
-let zh_s = i(vzh)*sin(wt)
-let zh_c = i(vzh)*cos(wt)
-let xh_s = i(vxh)*sin(wt)
-let xh_c = i(vxh)*cos(wt)
 meas tran b1 integ zh_s from=3u to=6.01508u
 meas tran b2 integ zh_c from=3u to=6.01508u
 meas tran b3 integ xh_s from=3u to=6.01508u
 meas tran b4 integ xh_c from=3u to=6.01508u
-let comp_soft_2x_pct = 100*(1 - sqrt(b1^2+b2^2)/sqrt(b3^2+b4^2))
-echo "comp_soft_2x_pct = $&comp_soft_2x_pct"
 let comp_soft_pct = 100*(1 - sqrt(a1^2+a2^2)/sqrt(a3^2+a4^2))
 let comp_plain_pct = 100*(1 - sqrt(a5^2+a6^2)/sqrt(a7^2+a8^2))
+let comp_soft_2x_pct = 100*(1 - sqrt(b1^2+b2^2)/sqrt(b3^2+b4^2))
 echo "comp_plain_pct = $&comp_plain_pct"
 echo "comp_soft_pct = $&comp_soft_pct"
+echo "comp_soft_2x_pct = $&comp_soft_2x_pct"
 .endc
 .end
