@@ -38,7 +38,7 @@ ccmp cmp 0 5f
 cbg bgood 0 5f
 
 .control
-save v(v1) v(v2) v(xq.mid) i(vsup)
+save v(v1) v(v2) v(xq.mid) v(vdd) v(xq.xa) v(xq.xosc.xb) v(xq.xosc.xc) i(vsup)
 tran 2n 50u 0 2n
 
 let dv = v(v2) - v(xq.mid)
@@ -59,9 +59,31 @@ let idd_ma = -isup * 1e3
 meas tran mid_pp pp v(xq.mid) from=45u to=50u
 let mid_ripple_mv = mid_pp * 1e3
 
+* dc of mid and of each x node less -y, over the whole cycles in the same window
+meas tran cycle_start when dv=0 rise=1 from=45u
+meas tran cycle_stop when dv=0 rise=last from=45u to=50u
+let mid_error = v(xq.mid) - v(vdd)/2
+let x_error_a = v(xq.xa) + v(v2) - 2*v(xq.mid)
+let x_error_b = v(xq.xosc.xb) + v(xq.xa) - 2*v(xq.mid)
+let x_error_c = v(xq.xosc.xc) + v(v1) - 2*v(xq.mid)
+meas tran mid_dc avg mid_error from=$&cycle_start to=$&cycle_stop
+meas tran x_dc_a avg x_error_a from=$&cycle_start to=$&cycle_stop
+meas tran x_dc_b avg x_error_b from=$&cycle_start to=$&cycle_stop
+meas tran x_dc_c avg x_error_c from=$&cycle_start to=$&cycle_stop
+let mid_offset_signed_mv = mid_dc * 1e3
+let mid_offset_mv = abs(mid_offset_signed_mv)
+let x_offset_a_mv = x_dc_a * 1e3
+let x_offset_b_mv = x_dc_b * 1e3
+let x_offset_c_mv = x_dc_c * 1e3
+
 echo "t90_us = $&t90_us"
 echo "amp_init_mv = $&amp_init_mv"
 echo "idd_ma = $&idd_ma"
 echo "mid_ripple_mv = $&mid_ripple_mv"
+echo "mid_offset_mv = $&mid_offset_mv"
+echo "mid_offset_signed_mv = $&mid_offset_signed_mv"
+echo "x_offset_a_mv = $&x_offset_a_mv"
+echo "x_offset_b_mv = $&x_offset_b_mv"
+echo "x_offset_c_mv = $&x_offset_c_mv"
 .endc
 .end
