@@ -3,8 +3,8 @@ conveyor: iccii and iccii_soft in isolation, gains over the swing, x resistance,
 .param amp=0.2 f0=3.98e6
 
 * supply, enable, mid
-* mid is the reference of every sweep here, so it comes from a 100 Ohm source at
-* half of vdd; behind the midgen divider the operating point fails at slow
+* mid is only the reference of the sweeps here and comes from half of vdd
+* through 100 Ohm, because behind the midgen divider the operating point fails at slow
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 ven en_src 0 {vdd}
@@ -28,8 +28,8 @@ vxp xpl mid 0
 vzp zp mid 0
 ixp mid xp dc 0
 
-* soft conveyor with z on y as cc_a has it, so its cubic conductance sees the
-* swing; y through 100 Ohm, because the z current returns through the source
+* soft conveyor with z on y as cc_a has it, so that its cubic conductance sees
+* the swing. y is fed through 100 Ohm because the z current returns through it
 rins vs ys 100
 xsoft vdds 0 ys xs_pin xs ys_z mid ib_a iccii_soft
 vmxs xs_pin xs 0
