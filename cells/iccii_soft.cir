@@ -43,7 +43,7 @@ XM15 x q spo vdd sg13_hv_pmos w=60u l=0.5u ng=10 ; 0.3 V overdrive
 XM16 z ref spo vdd sg13_hv_pmos w=60u l=0.5u ng=10 ; z side
 
 * compensation
-XCC x q cap_cmim w=8u l=8u ; 70 fF miller cap, follower crossover near 120 MHz
+XCC x q cap_cmim w=10u l=10u ; 110 fF miller cap: the ladder at code 31 loads xa least, and 70 fF left 52 degrees there
 
 * compression of the z current: two floating pairs whose linear terms cancel
 * by construction. pair n (cross-coupled, full swing) gives -gm/2, pair p
