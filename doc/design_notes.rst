@@ -106,3 +106,97 @@ Repeated time samples
 ngspice can write the same time twice at a breakpoint, and the waveform reader rejected the
 first calibration run at ``reltol=3e-4`` because time did not increase. The reader now keeps
 the later of two samples at one time and still fails on time that runs backwards.
+
+Threshold code across the corners
+---------------------------------
+
+The first circuit read its threshold code at 8.7 (slow), 15.1 (tt) and 20.1 (fast) in a deck of
+the oscillator core alone, made during design and not kept, that fits the growth rate of v2 at
+codes 8 and 24 as the ``mc`` bench does. With the compressor taken out of ``iccii_soft`` the same
+deck read 13.9, 16.3 and 18, so about 7 of the 11 codes of spread came from the compressor. Its
+linear term was 1/rc less gm/2 of a cross-coupled pair, and a static sweep of the compressor
+alone gave that term as +4.5 % of 1/R2 at slow, +1.2 % at tt and −1.5 % at fast, because gm of
+a device at another current density and length than the bias core does not follow 1/rc.
+
+Three forms were tried on that sweep:
+
+- the pair made a replica of the bias core's four-unit device, with rc four copies of the bias
+  resistor. The linear term became +16 to +21 %, because the constant-gm relation holds only for
+  the square law, and its spread was still 4.4 %,
+- two floating pairs, the second twice the first and driven with half the swing by an rppd
+  divider, so that their linear terms cancel by device ratio alone. The residual linear term was
+  a fixed 4.4 to 4.8 % at tt, slow, fast and ff cold (the divider and the output conductances),
+  and the threshold spread fell to 4.3 codes,
+- the same two pairs with twice the current, which were needed to hold the swing at code 0.
+
+The divider's pole at the gate of the second pair made the compressor inductive (−6.3 % of
+1/R2 as susceptance at 3.98 MHz, +3 % on the frequency). A 0.1 pF cmim across the upper
+divider resistor trims it to within ±2 %.
+
+Expansion of the first conveyors
+--------------------------------
+
+With the compressor of equal linear terms in place, the swing at code 0 grew to 762 mV at tt,
+because the first conveyors expand. Their input pairs steer at a few hundred millivolts, so the
+follower lag at 3.98 MHz rose from 6.8 degrees at 50 mV to 11 degrees at 0.5 V (slow, in a
+transient of one conveyor into 2 kOhm, not kept), which is about 22 % of excess gain summed
+over the three conveyors. At 3.0 V and −40 C the NMOS pairs had no headroom at all, and a
+static sweep read X/Y 0.78 at Y = −0.45 V.
+
+The input floating current sources were rebuilt with a split tail and an rppd between the
+sources of each pair (16 kOhm at 30 uA a side), so that the pair stays linear to about 0.75 V
+without a drop across the degeneration, and with the devices on the Y and X side drained into
+the rails. The lag then rose only 0.9 degrees from 50 mV to 0.5 V at slow, and the ``conveyor``
+bench reads an incremental Y→X gain within 0.8 % over ±0.45 V at tt and 0.4 % at fast (8.8 %
+at slow, where X runs into its headroom near +0.42 V). A first version with 32 kOhm and
+1 um long pair devices latched with mid at 2.4 V at slow after the clamp release, and one with
+3 um mirrors latched at slow and ran away at tt. Neither was kept.
+
+Tail balance of the output stage
+--------------------------------
+
+The output stage's NMOS tails were driven from a replica column (a PMOS tail copy, two devices
+with their gates on ref and an NMOS tail whose gate closes the column), so that the NMOS tail
+carries exactly the PMOS tail's current at the same drain voltage. With ref on the gates, the
+oscillator latched with mid at vdd, because the replica's PMOS cut off as mid rose and the
+NMOS tails then stopped. With the gates on a local mid-level from two diodes the imbalance grew
+to 38 uA at ss and 85 C. The column was dropped, and the offset of mid is still open (see below).
+
+Turn-on kick of the conveyors
+-----------------------------
+
+When en rises, the conveyors' output tails come up before their loops settle, and v1 and v2
+were kicked by about 0.55 V within 50 ns even though the clamps held them. The clamps were
+released 0.2 us after en, before the kick had decayed, and the ``startup`` bench took its first
+90 % crossing from the kick and read t90 = 0.057 us. The delay capacitor of bias-good is now
+1 pF, so that the clamps hold for 0.75 us at tt, and the bench takes its crossings after run
+has risen.
+
+Mismatch and the offset of v2
+-----------------------------
+
+Under MOS mismatch alone at slow, one seed read its threshold 5 codes below the nominal, and
+the first five seeds of an ``mc`` run averaged 4 codes below it. That seed left v2 66 mV below
+mid at DC, because the conveyors' offsets set v2's DC through the integrating loop, and the
+compressor's conductance rises with the square of any DC across it. Holding the compressor's
+input 20 or 40 mV off in the nominal deck moved the threshold by 0.4 and 1.4 codes. AC coupling
+the compressor's input (2 pF and 100 kOhm) removed the shift but let the swing at code 0 run
+away to 1 V after a few microseconds. Both pairs are now referred to zlp, the mean of z through
+100 kOhm and 5 pF, and the seed reads within 1.1 codes of the nominal.
+
+Margin of the soft conveyor at code 31
+--------------------------------------
+
+The ``stab`` bench with the real bias, mid divider and detector load, at codes 0 and 31, read
+52.4 degrees for cc_a at code 31 (crossover 33 MHz), where the ladder loads xa least. Its Miller
+capacitor is now 110 fF in place of 70 fF, for 58 degrees at tt, slow and fast.
+
+Runaway at code 0
+-----------------
+
+The compressor's net current saturates once both pairs steer, so its conductance peaks near
+0.5 V and falls beyond. With the threshold at fast above about 16 codes, the swing at code 0
+ran past that peak to about 1 V (1.55 pF beside R1). A compressor whose second pair is three
+times the first did not move the limit. The lead capacitor beside R1 is now 2.3 pF, which puts
+the threshold near 12.6 at slow, 15 at tt and 16 at fast (``mc`` bench without mismatch) and the
+code-0 swing at 257, 370 and 490 mV.
