@@ -21,9 +21,13 @@ rd4 s4 d4 1k
 
 xdac vdd 0 a b d0 d1 d2 d3 d4 r4dac
 
+* r2 of the oscillator, 10 mV across it, for the centre
+vr2 r2p b 0.01
+xr2 r2p b 0 rppd w=2u l=15.16u b=0
+
 .control
 set num_threads=1
-save a b vmeter#branch
+save a b vmeter#branch vr2#branch
 dc vsweep 0 95 1
 let r = (v(a) - v(b))/i(vmeter)
 let small = r[0,31]
@@ -48,6 +52,9 @@ let dnl_max = max(d_small, max(d_high, d_low))
 print s_high s_low
 let r15 = small[15]
 let r16 = small[16]
+let r2 = -0.01/vr2#branch[0]
+let centre = (r15 + r16)/2
+let centre_lsb = (centre - r2)/lsb
 let r0_hi = high[0]
 let r0_lo = low[0]
 let r31_hi = high[31]
@@ -56,6 +63,9 @@ echo "r0_ohm = $&r0"
 echo "r31_ohm = $&r31"
 echo "r15_ohm = $&r15"
 echo "r16_ohm = $&r16"
+echo "r2_ohm = $&r2"
+echo "centre_ohm = $&centre"
+echo "centre_lsb = $&centre_lsb"
 echo "r0_swing_hi_ohm = $&r0_hi"
 echo "r0_swing_lo_ohm = $&r0_lo"
 echo "r31_swing_hi_ohm = $&r31_hi"
