@@ -16,9 +16,11 @@ rdin ds d 1k
 xdn vdd 0 vddd d yd lvldn
 cyd yd 0 20f
 
-* a shifter whose logic supply is absent, input low, output must stay low
+* a shifter whose logic supply is absent, input low, output must stay low;
+* its latch starts in the state that drives the output high
 xoff vdd 0 nod nod yo lvlup
 cyo yo 0 50f
+.ic v(xoff.n1)=0 v(xoff.n2)={vdd}
 
 .control
 set num_threads=1
