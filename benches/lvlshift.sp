@@ -36,6 +36,7 @@ meas tran m_uf trig v(a) val=$&ud fall=1 targ v(yu) val=$&ha fall=1
 meas tran m_dr trig v(d) val=$&la rise=1 targ v(yd) val=$&hd rise=1
 meas tran m_df trig v(d) val=$&ua fall=1 targ v(yd) val=$&hd fall=1
 meas tran m_off max v(yo) from=10n to=400n
+meas tran m_vg max v(xup.vg) from=10n to=400n
 meas tran m_ih avg i(vdd) from=80n to=115n
 meas tran m_il avg i(vdd) from=180n to=215n
 let up_rise_ns = m_ur*1e9
@@ -45,11 +46,13 @@ let dn_fall_ns = m_df*1e9
 let idd_hi_ua = -m_ih*1e6
 let idd_lo_ua = -m_il*1e6
 let off_max_v = m_off
+let detect_max_v = m_vg
 echo "up_rise_ns = $&up_rise_ns"
 echo "up_fall_ns = $&up_fall_ns"
 echo "dn_rise_ns = $&dn_rise_ns"
 echo "dn_fall_ns = $&dn_fall_ns"
 echo "off_max_v = $&off_max_v"
+echo "detect_max_v = $&detect_max_v"
 echo "idd_hi_ua = $&idd_hi_ua"
 echo "idd_lo_ua = $&idd_lo_ua"
 .endc
