@@ -14,7 +14,7 @@ VENV := build/venv
 PYTHON_READY := $(VENV)/ready
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist logic venv sim cal test signoff clean
+.PHONY: all netlist logic venv sim cal test signoff clean crossings supply_order
 
 all: netlist logic
 
@@ -49,6 +49,24 @@ signoff: netlist logic venv
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings of the specification's ranges,
+# two runs at a time, outside CI; the table goes into doc/crossings.rst by hand
+CROSSINGS := crossings/crossings.toml
+CROSSING_BENCHES := bias r4dac lvlshift peakdet conveyor stab startup
+CROSSING_CORNERS := cold_high,hot_low,slow_bcs,fast_wcs
+
+crossings: netlist logic venv
+	@mkdir -p build/crossings
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings/sim \
+	  >build/crossings/sim.log 2>&1; status=$$?; cat build/crossings/sim.log; \
+	python3 -m tools.crossings build/crossings/sim.log >build/crossings/table.rst && \
+	echo "table in build/crossings/table.rst, revision $$(git rev-parse --short HEAD)"; exit $$status
+
+# whole circuit with vddd up first and vdd ramped over 1 ms
+supply_order: netlist logic venv
+	@mkdir -p build/supply_order
+	signoff sim $(CROSSINGS) supply_order --corner $(CORNER) --out build/supply_order/$(CORNER)
 
 # calibration logic for d_cosim
 logic: build/logic/quadosc_cal.vvp

@@ -1,0 +1,106 @@
+supply_order: vddd first, vdd over 1 ms, en at half of vdd, whole circuit with the logic
+.include cells/oscillator.sp
+.include cells/quadosc.sp
+
+.param tup=20u tramp=1m ten=520u tclk=1030u trst=1040u tend=1070u
+.csparam ten={ten} tclk={tclk} trst={trst} tend={tend}
+
+* logic supply first, then the analog supply
+vsupd vsupd 0 pwl(0 0 5u {vddd})
+rsupd vsupd vddd 1
+vsup vsup 0 pwl(0 0 {tup} 0 {tup+tramp} {vdd})
+rsup vsup vdd 0.5
+
+* en at half of vdd, clock and reset release once vdd is up
+ven en_src 0 pwl(0 0 {ten} 0 {ten+5n} {vddd})
+ren en_src en 1k
+vclk clk_src 0 pulse(0 {vddd} {tclk} 2n 2n 498n 1u)
+rclk clk_src clk 100
+vrst rst_src 0 pwl(0 0 {trst} 0 {trst+5n} {vddd})
+rrst rst_src rst_n 1k
+
+* bias current and reference
+vib ib_src 0 pwl(0 0 {tup} 0 {tup+tramp} {vdd})
+iib ib_src ibias 10u
+rib ib_src ibias 1meg
+vvref vref_src 0 0.2
+rvref vref_src vref 1k
+
+xq vdd 0 vddd en clk ibias vref v1 v2 code0 code1 code2 code3 code4 cmp bgood quadosc
+
+* front end buffer gates
+cl1 v1 0 0.1p
+cl2 v2 0 0.1p
+
+* calibration logic, as in the cal bench
+ain [clk rst_n en bgood cmp] [dclk drst den dbgood dcmp] inbridge
+.model inbridge adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p
+alogic [dclk drst den dbgood dcmp] [dc4 dc3 dc2 dc1 dc0 ddone] cal
+.model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/quadosc_cal.vvp"] queue_size=1024
+aout [dc0 dc1 dc2 dc3 dc4 ddone] [lc0 lc1 lc2 lc3 lc4 done] outbridge
+.model outbridge dac_bridge out_low=0 out_high={vddd} t_rise=150p t_fall=150p
+rc0 lc0 code0 500
+rc1 lc1 code1 500
+rc2 lc2 code2 500
+rc3 lc3 code3 500
+rc4 lc4 code4 500
+ccmp cmp 0 5f
+cbg bgood 0 5f
+cdone done 0 5f
+
+.control
+save v(vdd) v(vddd) v(v1) v(v2) v(bgood) v(xq.mid) v(xq.tap) v(xq.run) v(xq.en_hv) v(xq.clk_hv)
++ v(xq.d0) v(xq.d1) v(xq.d2) v(xq.d3) v(xq.d4)
+* one step limit for the whole run: 20 ns lets the quiet ramp pass quickly,
+* and the oscillator's own error control takes shorter steps once it runs
+tran 2n {tend} 0 20n
+
+* bias-good against vdd
+let bghalf = v(bgood) - 0.5*v(vddd)
+meas tran tbg when bghalf=0 rise=1
+meas tran bgood_vdd_v find v(vdd) at=tbg
+let runhalf = v(xq.run) - 0.5*v(vdd)
+meas tran trun when runhalf=0 rise=1 from=10u
+
+* shifter outputs before their inputs
+meas tran en_early max v(xq.en_hv) from=0 to=ten
+meas tran clk_early max v(xq.clk_hv) from=0 to=tclk
+let dmax = max(max(max(v(xq.d0), v(xq.d1)), max(v(xq.d2), v(xq.d3))), v(xq.d4))
+meas tran code_early max dmax from=0 to=trst
+let en_hv_early_v = en_early
+let clk_hv_early_v = clk_early
+let code_hv_max_v = code_early
+
+* clamps until run
+let dv2 = abs(v(v2) - v(xq.mid))
+let dv1 = abs(v(v1) - v(xq.tap))
+meas tran c2 max dv2 from=0 to=trun
+meas tran c1 max dv1 from=0 to=trun
+let clamp_v2_mv = c2*1e3
+let clamp_v1_mv = c1*1e3
+
+* oscillator start and swing
+let dv = v(v2) - v(xq.mid)
+let dva = abs(dv)
+meas tran tosc when dva=0.05 rise=1 from=trun
+meas tran vhigh max dv from=1060u to=tend
+meas tran vlow min dv from=1060u to=tend
+let amp_end_mv = (vhigh - vlow)/2*1e3
+let bgood_after_en_us = (tbg - ten)*1e6
+let run_after_en_us = (trun - ten)*1e6
+let osc_after_en_us = (tosc - ten)*1e6
+let osc_after_run_us = (tosc - trun)*1e6
+
+echo "bgood_vdd_v = $&bgood_vdd_v"
+echo "bgood_after_en_us = $&bgood_after_en_us"
+echo "run_after_en_us = $&run_after_en_us"
+echo "en_hv_early_v = $&en_hv_early_v"
+echo "clk_hv_early_v = $&clk_hv_early_v"
+echo "code_hv_max_v = $&code_hv_max_v"
+echo "clamp_v2_mv = $&clamp_v2_mv"
+echo "clamp_v1_mv = $&clamp_v1_mv"
+echo "osc_after_en_us = $&osc_after_en_us"
+echo "osc_after_run_us = $&osc_after_run_us"
+echo "amp_end_mv = $&amp_end_mv"
+.endc
+.end
