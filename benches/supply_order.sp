@@ -3,7 +3,7 @@ supply_order: vddd first, vdd over 1 ms, en at half of vdd, whole circuit with t
 .include cells/quadosc.sp
 
 .param tup=20u tramp=1m ten=520u tclk=1030u trst=1040u tend=1070u
-.csparam ten={ten} tclk={tclk} trst={trst} tend={tend}
+.csparam ten={ten}
 
 * logic supply first, then the analog supply
 vsupd vsupd 0 pwl(0 0 5u {vddd})
@@ -53,7 +53,7 @@ save v(vdd) v(vddd) v(v1) v(v2) v(bgood) v(xq.mid) v(xq.tap) v(xq.run) v(xq.en_h
 + v(xq.d0) v(xq.d1) v(xq.d2) v(xq.d3) v(xq.d4)
 * one step limit for the whole run: 20 ns lets the quiet ramp pass quickly,
 * and the oscillator's own error control takes shorter steps once it runs
-tran 2n {tend} 0 20n
+tran 2n 1070u 0 20n
 
 * bias-good against vdd
 let bghalf = v(bgood) - 0.5*v(vddd)
@@ -63,10 +63,18 @@ let runhalf = v(xq.run) - 0.5*v(vdd)
 meas tran trun when runhalf=0 rise=1 from=10u
 
 * shifter outputs before their inputs
-meas tran en_early max v(xq.en_hv) from=0 to=ten
-meas tran clk_early max v(xq.clk_hv) from=0 to=tclk
-let dmax = max(max(max(v(xq.d0), v(xq.d1)), max(v(xq.d2), v(xq.d3))), v(xq.d4))
-meas tran code_early max dmax from=0 to=trst
+meas tran en_early max v(xq.en_hv) from=0 to=520u
+meas tran clk_early max v(xq.clk_hv) from=0 to=1030u
+meas tran c0e max v(xq.d0) from=0 to=1040u
+meas tran c1e max v(xq.d1) from=0 to=1040u
+meas tran c2e max v(xq.d2) from=0 to=1040u
+meas tran c3e max v(xq.d3) from=0 to=1040u
+meas tran c4e max v(xq.d4) from=0 to=1040u
+let code_early = c0e
+let code_early = (c1e gt code_early)*c1e + (c1e le code_early)*code_early
+let code_early = (c2e gt code_early)*c2e + (c2e le code_early)*code_early
+let code_early = (c3e gt code_early)*c3e + (c3e le code_early)*code_early
+let code_early = (c4e gt code_early)*c4e + (c4e le code_early)*code_early
 let en_hv_early_v = en_early
 let clk_hv_early_v = clk_early
 let code_hv_max_v = code_early
@@ -74,17 +82,17 @@ let code_hv_max_v = code_early
 * clamps until run
 let dv2 = abs(v(v2) - v(xq.mid))
 let dv1 = abs(v(v1) - v(xq.tap))
-meas tran c2 max dv2 from=0 to=trun
-meas tran c1 max dv1 from=0 to=trun
+meas tran c2 max dv2 from=0 to=$&trun
+meas tran c1 max dv1 from=0 to=$&trun
 let clamp_v2_mv = c2*1e3
 let clamp_v1_mv = c1*1e3
 
 * oscillator start and swing
 let dv = v(v2) - v(xq.mid)
 let dva = abs(dv)
-meas tran tosc when dva=0.05 rise=1 from=trun
-meas tran vhigh max dv from=1060u to=tend
-meas tran vlow min dv from=1060u to=tend
+meas tran tosc when dva=0.05 rise=1 from=$&trun
+meas tran vhigh max dv from=1060u to=1070u
+meas tran vlow min dv from=1060u to=1070u
 let amp_end_mv = (vhigh - vlow)/2*1e3
 let bgood_after_en_us = (tbg - ten)*1e6
 let run_after_en_us = (trun - ten)*1e6
