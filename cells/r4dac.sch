@@ -6,7 +6,7 @@ S {}
 E {}
 T {r4dac: R4 trim ladder from xa to mid, binary-weighted, code 0 the lowest} 0 -560 0 0 0.6 0.6 {}
 T {Every bit is a bypass switch beside a series switch of the same size, so every code has five switches in series} 0 -490 0 0 0.3 0.3 {}
-T {and each step is the rppd units alone. Bodies of the switches are on vss and vdd, those of the complements on their sources.} 0 -460 0 0 0.3 0.3 {}
+T {and each step is the rppd units alone. The nmos switches have their bodies on vss, the complements on their sources.} 0 -460 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -370 0 0 {name=p2 lab=vss}
 C {iopin.sym} 40 0 0 1 {name=p3 lab=a}
@@ -18,7 +18,7 @@ C {ipin.sym} 1920 1040 3 0 {name=p8 lab=d3}
 C {ipin.sym} 2740 1040 3 0 {name=p9 lab=d4}
 P 4 5 0 -220 380 -220 380 300 0 300 0 -220 {dash=8}
 T {fixed part} 10 -250 0 0 0.35 0.35 {}
-C {sg13g2_pr/rppd.sym} 200 0 3 0 {name=RF model=rppd spiceprefix=X w=2u l=12.63u b=0 body=vss m=1 value=1.67k}
+C {sg13g2_pr/rppd.sym} 200 0 3 0 {name=RF model=rppd spiceprefix=X w=2u l=12.83u b=0 body=vss m=1 value=1.69k}
 T {width of r2, so it tracks r2} 20 -180 0 0 0.2 0.2 {}
 T {code 15.5 plus 15 ohm of x resistance} 20 -160 0 0 0.2 0.2 {}
 T {equals r2 at tt} 20 -140 0 0 0.2 0.2 {}
@@ -37,6 +37,7 @@ P 4 5 410 -220 850 -220 850 1000 410 1000 410 -220 {dash=8}
 T {bit 0, 15 ohm} 420 -250 0 0 0.35 0.35 {}
 T {bypass, on for a 0 bit, 15 ohm} 440 -200 0 0 0.2 0.2 {}
 T {pmos three times the nmos, so r is flat over the node voltage} 440 -180 0 0 0.2 0.2 {}
+T {pmos wells on their mid-side terminal: no body effect, no vdd coupling into R4} 440 -160 0 0 0.2 0.2 {}
 N 400 0 600 0 {lab=n0}
 N 600 -100 600 0 {lab=n0}
 N 600 0 600 100 {lab=n0}
@@ -45,8 +46,7 @@ N 660 0 660 100 {lab=n1}
 N 660 0 860 0 {lab=n1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 630 -120 1 0 {name=SP0 model=sg13_hv_pmos spiceprefix=X w=480u l=0.45u ng=96 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 630 120 3 0 {name=SN0 model=sg13_hv_nmos spiceprefix=X w=160u l=0.45u ng=32 m=1}
-N 630 -100 630 -70 {lab=vdd}
-C {lab_pin.sym} 630 -70 0 0 {name=l3 lab=vdd}
+N 630 -100 660 -100 {lab=n1}
 N 630 100 630 70 {lab=vss}
 C {lab_pin.sym} 630 70 0 0 {name=l4 lab=vss}
 N 420 -140 630 -140 {lab=d0}
@@ -61,8 +61,7 @@ N 660 400 700 400 {lab=m0}
 C {lab_wire.sym} 660 400 0 0 {name=w2 lab=m0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 280 1 0 {name=TP0 model=sg13_hv_pmos spiceprefix=X w=480u l=0.45u ng=96 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 520 3 0 {name=TN0 model=sg13_hv_nmos spiceprefix=X w=160u l=0.45u ng=32 m=1}
-N 600 300 600 330 {lab=vdd}
-C {lab_pin.sym} 600 330 0 0 {name=l5 lab=vdd}
+N 600 300 630 300 {lab=m0}
 N 600 500 600 470 {lab=vss}
 C {lab_pin.sym} 600 470 0 0 {name=l6 lab=vss}
 N 540 260 600 260 {lab=e0}
@@ -126,8 +125,7 @@ N 1120 0 1120 100 {lab=n2}
 N 1120 0 1320 0 {lab=n2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1090 -120 1 0 {name=SP1 model=sg13_hv_pmos spiceprefix=X w=480u l=0.45u ng=96 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1090 120 3 0 {name=SN1 model=sg13_hv_nmos spiceprefix=X w=160u l=0.45u ng=32 m=1}
-N 1090 -100 1090 -70 {lab=vdd}
-C {lab_pin.sym} 1090 -70 0 0 {name=l13 lab=vdd}
+N 1090 -100 1120 -100 {lab=n2}
 N 1090 100 1090 70 {lab=vss}
 C {lab_pin.sym} 1090 70 0 0 {name=l14 lab=vss}
 N 880 -140 1090 -140 {lab=d1}
@@ -142,8 +140,7 @@ N 1120 400 1160 400 {lab=m1}
 C {lab_wire.sym} 1120 400 0 0 {name=w5 lab=m1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1060 280 1 0 {name=TP1 model=sg13_hv_pmos spiceprefix=X w=480u l=0.45u ng=96 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 520 3 0 {name=TN1 model=sg13_hv_nmos spiceprefix=X w=160u l=0.45u ng=32 m=1}
-N 1060 300 1060 330 {lab=vdd}
-C {lab_pin.sym} 1060 330 0 0 {name=l15 lab=vdd}
+N 1060 300 1090 300 {lab=m1}
 N 1060 500 1060 470 {lab=vss}
 C {lab_pin.sym} 1060 470 0 0 {name=l16 lab=vss}
 N 1000 260 1060 260 {lab=e1}
@@ -196,8 +193,7 @@ N 1640 0 1640 100 {lab=n3}
 N 1640 0 1900 0 {lab=n3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1610 -120 1 0 {name=SP2 model=sg13_hv_pmos spiceprefix=X w=480u l=0.45u ng=96 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1610 120 3 0 {name=SN2 model=sg13_hv_nmos spiceprefix=X w=160u l=0.45u ng=32 m=1}
-N 1610 -100 1610 -70 {lab=vdd}
-C {lab_pin.sym} 1610 -70 0 0 {name=l23 lab=vdd}
+N 1610 -100 1640 -100 {lab=n3}
 N 1610 100 1610 70 {lab=vss}
 C {lab_pin.sym} 1610 70 0 0 {name=l24 lab=vss}
 N 1340 -140 1610 -140 {lab=d2}
@@ -212,8 +208,7 @@ N 1580 400 1620 400 {lab=m2}
 C {lab_wire.sym} 1580 400 0 0 {name=w8 lab=m2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1520 280 1 0 {name=TP2 model=sg13_hv_pmos spiceprefix=X w=480u l=0.45u ng=96 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 520 3 0 {name=TN2 model=sg13_hv_nmos spiceprefix=X w=160u l=0.45u ng=32 m=1}
-N 1520 300 1520 330 {lab=vdd}
-C {lab_pin.sym} 1520 330 0 0 {name=l25 lab=vdd}
+N 1520 300 1550 300 {lab=m2}
 N 1520 500 1520 470 {lab=vss}
 C {lab_pin.sym} 1520 470 0 0 {name=l26 lab=vss}
 N 1460 260 1520 260 {lab=e2}
@@ -268,8 +263,7 @@ N 2340 0 2340 100 {lab=n4}
 N 2340 0 2720 0 {lab=n4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2310 -120 1 0 {name=SP3 model=sg13_hv_pmos spiceprefix=X w=480u l=0.45u ng=96 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2310 120 3 0 {name=SN3 model=sg13_hv_nmos spiceprefix=X w=160u l=0.45u ng=32 m=1}
-N 2310 -100 2310 -70 {lab=vdd}
-C {lab_pin.sym} 2310 -70 0 0 {name=l33 lab=vdd}
+N 2310 -100 2340 -100 {lab=n4}
 N 2310 100 2310 70 {lab=vss}
 C {lab_pin.sym} 2310 70 0 0 {name=l34 lab=vss}
 N 1920 -140 2310 -140 {lab=d3}
@@ -284,8 +278,7 @@ N 2160 400 2200 400 {lab=m3}
 C {lab_wire.sym} 2160 400 0 0 {name=w11 lab=m3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 280 1 0 {name=TP3 model=sg13_hv_pmos spiceprefix=X w=480u l=0.45u ng=96 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 520 3 0 {name=TN3 model=sg13_hv_nmos spiceprefix=X w=160u l=0.45u ng=32 m=1}
-N 2100 300 2100 330 {lab=vdd}
-C {lab_pin.sym} 2100 330 0 0 {name=l35 lab=vdd}
+N 2100 300 2130 300 {lab=m3}
 N 2100 500 2100 470 {lab=vss}
 C {lab_pin.sym} 2100 470 0 0 {name=l36 lab=vss}
 N 2040 260 2100 260 {lab=e3}
@@ -344,8 +337,7 @@ N 3400 0 3400 100 {lab=b}
 N 3400 0 4020 0 {lab=b}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3370 -120 1 0 {name=SP4 model=sg13_hv_pmos spiceprefix=X w=480u l=0.45u ng=96 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3370 120 3 0 {name=SN4 model=sg13_hv_nmos spiceprefix=X w=160u l=0.45u ng=32 m=1}
-N 3370 -100 3370 -70 {lab=vdd}
-C {lab_pin.sym} 3370 -70 0 0 {name=l43 lab=vdd}
+N 3370 -100 3400 -100 {lab=b}
 N 3370 100 3370 70 {lab=vss}
 C {lab_pin.sym} 3370 70 0 0 {name=l44 lab=vss}
 N 2740 -140 3370 -140 {lab=d4}
@@ -360,8 +352,7 @@ N 2980 400 3020 400 {lab=m4}
 C {lab_wire.sym} 2980 400 0 0 {name=w14 lab=m4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2920 280 1 0 {name=TP4 model=sg13_hv_pmos spiceprefix=X w=480u l=0.45u ng=96 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2920 520 3 0 {name=TN4 model=sg13_hv_nmos spiceprefix=X w=160u l=0.45u ng=32 m=1}
-N 2920 300 2920 330 {lab=vdd}
-C {lab_pin.sym} 2920 330 0 0 {name=l45 lab=vdd}
+N 2920 300 2950 300 {lab=m4}
 N 2920 500 2920 470 {lab=vss}
 C {lab_pin.sym} 2920 470 0 0 {name=l46 lab=vss}
 N 2860 260 2920 260 {lab=e4}
