@@ -55,10 +55,11 @@ clean:
 CROSSINGS := crossings/crossings.toml
 CROSSING_BENCHES := bias r4dac lvlshift peakdet conveyor stab startup
 CROSSING_CORNERS := cold_high,hot_low,slow_bcs,fast_wcs
+CROSSING_JOBS ?= 2
 
 crossings: netlist logic venv
 	@mkdir -p build/crossings
-	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings/sim \
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings/sim \
 	  >build/crossings/sim.log 2>&1; status=$$?; cat build/crossings/sim.log; \
 	python3 -m tools.crossings build/crossings/sim.log >build/crossings/table.rst && \
 	echo "table in build/crossings/table.rst, revision $$(git rev-parse --short HEAD)"; exit $$status

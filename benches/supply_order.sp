@@ -57,7 +57,7 @@ tran 2n 1070u 0 20n
 
 * bias-good against vdd
 let bghalf = v(bgood) - 0.5*v(vddd)
-meas tran tbg when bghalf=0 rise=1
+meas tran tbg when bghalf=0 rise=1 from=10u
 meas tran bgood_vdd_v find v(vdd) at=tbg
 let runhalf = v(xq.run) - 0.5*v(vdd)
 meas tran trun when runhalf=0 rise=1 from=10u
@@ -65,6 +65,8 @@ meas tran trun when runhalf=0 rise=1 from=10u
 * shifter outputs before their inputs
 meas tran en_early max v(xq.en_hv) from=0 to=520u
 meas tran clk_early max v(xq.clk_hv) from=0 to=1030u
+meas tran en_awake max v(xq.en_hv) from=330u to=520u
+meas tran clk_awake max v(xq.clk_hv) from=330u to=1030u
 meas tran c0e max v(xq.d0) from=0 to=1040u
 meas tran c1e max v(xq.d1) from=0 to=1040u
 meas tran c2e max v(xq.d2) from=0 to=1040u
@@ -78,14 +80,21 @@ let code_early = (c4e gt code_early)*c4e + (c4e le code_early)*code_early
 let en_hv_early_v = en_early
 let clk_hv_early_v = clk_early
 let code_hv_max_v = code_early
+let en_hv_awake_v = en_awake
+let clk_hv_awake_v = clk_awake
 
-* clamps until run
+* clamps before en, and from en until run
 let dv2 = abs(v(v2) - v(xq.mid))
 let dv1 = abs(v(v1) - v(xq.tap))
-meas tran c2 max dv2 from=0 to=$&trun
-meas tran c1 max dv1 from=0 to=$&trun
+meas tran c2 max dv2 from=0 to=520u
+meas tran c1 max dv1 from=0 to=520u
+meas tran k2e max dv2 from=520u to=$&trun
+meas tran k1e max dv1 from=520u to=$&trun
 let clamp_v2_mv = c2*1e3
 let clamp_v1_mv = c1*1e3
+let clamp_en_v2_mv = k2e*1e3
+let clamp_en_v1_mv = k1e*1e3
+meas tran vdd_run find v(vdd) at=$&trun
 
 * oscillator start and swing
 let dv = v(v2) - v(xq.mid)
@@ -105,8 +114,13 @@ echo "run_after_en_us = $&run_after_en_us"
 echo "en_hv_early_v = $&en_hv_early_v"
 echo "clk_hv_early_v = $&clk_hv_early_v"
 echo "code_hv_max_v = $&code_hv_max_v"
+echo "en_hv_awake_v = $&en_hv_awake_v"
+echo "clk_hv_awake_v = $&clk_hv_awake_v"
 echo "clamp_v2_mv = $&clamp_v2_mv"
 echo "clamp_v1_mv = $&clamp_v1_mv"
+echo "clamp_en_v2_mv = $&clamp_en_v2_mv"
+echo "clamp_en_v1_mv = $&clamp_en_v1_mv"
+echo "run_vdd_v = $&vdd_run"
 echo "osc_after_en_us = $&osc_after_en_us"
 echo "osc_after_run_us = $&osc_after_run_us"
 echo "amp_end_mv = $&amp_end_mv"
