@@ -68,11 +68,11 @@ def render(runs, rows):
         for name in names:
             body.append([name] + [runs[(bench, c)].get(name, "") if isinstance(runs.get((bench, c)), dict)
                                   else "" for c in corners])
-        out += [bench, "-" * len(bench), "", table(["figure"] + corners, body), ""]
+        out += [bench, "~" * len(bench), "", table(["figure"] + corners, body), ""]
     if rows:
         body = [[name, verdict.split(" at ")[0] if "not measured" in verdict else verdict]
                 for name, verdict in rows]
-        out += ["Rows at the crossings", "-" * 21, "", table(["row", "verdict"], body), ""]
+        out += ["Rows at the crossings", "~" * 21, "", table(["row", "verdict"], body), ""]
     return "\n".join(out)
 
 
