@@ -259,6 +259,7 @@ mid_ripple         missed on the schematic: 67.7456 mV (at most 2) at hot_low; 4
 bias_good_supply   met on the schematic: 2.485307 V (at least 2.4, at most 2.9) at fast_wcs; 8 values from 2.4853 to 2.7426
 level_shift_off    met on the schematic: 4.82473e-07 V (at most 0.3) at hot_low; 4 values from 1.7791e-09 to 4.8247e-07
 =================  ========================================================================================================
+
 Supply order
 ------------
 

@@ -73,7 +73,7 @@ def render(runs, rows):
         body = [[name, verdict.split(" at ")[0] if "not measured" in verdict else verdict]
                 for name, verdict in rows]
         out += ["Rows at the crossings", "~" * 21, "", table(["row", "verdict"], body), ""]
-    return "\n".join(out)
+    return "\n".join(out) + "\n"
 
 
 def main():
