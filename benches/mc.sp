@@ -19,7 +19,7 @@ rsupd vsupd vddd 1
 * enable and clock
 ven en_src 0 pwl(0 0 {ten} 0 {ten+5n} {vddd})
 ren en_src en 1k
-vclk clk_src 0 pulse(0 {vddd} 1u 2n 2n 498n 1u)
+vclk clk_src 0 0
 rclk clk_src clk 100
 
 * bits of the two trial codes

@@ -7,7 +7,8 @@ module quadosc_cal (
     input  logic       bgood,
     input  logic       cmp,
     output logic [4:0] code,
-    output logic       done
+    output logic       done,
+    output logic       strobe
 );
 
   localparam int START_CYCLES = 16;
@@ -32,6 +33,12 @@ module quadosc_cal (
 
   wire ready = en_sync[1] & bgood_sync[1];
 
+  function automatic logic in_window(input logic [7:0] count);
+    logic [7:0] from_start;
+    from_start = count - START_CYCLES;
+    return count >= START_CYCLES && count <= LAST_CYCLE && from_start[4:0] >= DECIDE_FROM;
+  endfunction
+
   // search state
   logic [7:0] cycle;
   logic [4:0] result;
@@ -42,7 +49,7 @@ module quadosc_cal (
   wire  [2:0] trial = offset[7:5];
   wire  [4:0] phase = offset[4:0];
   wire  [4:0] trial_bit = 5'b10000 >> trial;
-  wire        deciding = searching && phase >= DECIDE_FROM;
+  wire        deciding = in_window(cycle);
   wire        decided = hit | cmp;
 
   logic [4:0] code_next;
@@ -83,5 +90,18 @@ module quadosc_cal (
       end
     end
   end
+
+  // comparator strobe
+  wire       ready_next = en_sync[0] & bgood_sync[0];
+  wire [7:0] cycle_next = !ready ? 8'd0 : done ? cycle : cycle + 8'd1;
+  logic      strobe_enable;
+
+  // latch-based clock gate: the enable settles while clk is low, so the strobe
+  // is a whole clock pulse or none, and only for the cycles whose decision is read
+  always_latch begin
+    if (!clk) strobe_enable = ready_next && in_window(cycle_next);
+  end
+
+  assign strobe = clk & strobe_enable;
 
 endmodule
