@@ -54,14 +54,6 @@ C {iopin.sym} 60 -270 0 1 {name=p2 lab=vss}
 C {iopin.sym} 60 -240 0 1 {name=p3 lab=vddd}
 C {ipin.sym} 60 60 0 0 {name=p4 lab=a}
 C {opin.sym} 920 -20 0 0 {name=p5 lab=y}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=P1
-l=2u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 60 0 0 {name=N1
 l=0.45u
 w=2u
@@ -70,9 +62,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=P2
-l=0.13u
-w=1u
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=P1
+l=2u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -84,6 +76,14 @@ w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=P2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 280 -100 0 0 {name=l1 sig_type=std_logic lab=vss}

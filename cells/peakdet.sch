@@ -169,15 +169,15 @@ C {lab_pin.sym} 520 110 1 1 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 110 1 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 -30 1 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 20 1 1 {name=l11 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 -160 0 0 {name=CW_v2 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 320 -130 1 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 -280 0 0 {name=CW_xa model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 240 -250 1 1 {name=l13 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 180 0 0 {name=CW_ibias model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 260 210 1 1 {name=l17 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 980 -270 0 0 {name=CW_mid model=cparasitic C=1.5f spiceprefix=X}
 C {lab_pin.sym} 980 -240 1 1 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 780 -60 0 0 {name=CW_pk model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 780 -30 1 1 {name=l15 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1180 -10 0 0 {name=CW_rep model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 1180 20 1 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 180 0 0 {name=CW_ibias model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 260 210 1 1 {name=l17 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 -160 0 0 {name=CW_v2 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 320 -130 1 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 240 -280 0 0 {name=CW_xa model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 240 -250 1 1 {name=l13 sig_type=std_logic lab=vss}
