@@ -1,47 +1,0 @@
-.subckt iccii vdd vss y x xs z ref ib
-*.pins y:in x:out xs:in z:out ref:in ib:in
-
-* bias
-XMB ib ib vdd vdd sg13_hv_pmos w=10u l=1u ng=2 ; diode for the 20 uA from bias, 0.38 V overdrive
-XMR nr ib vdd vdd sg13_hv_pmos w=10u l=1u ng=2 ; 20 uA into the nmos diode
-XMNR nr nr vss vss sg13_hv_nmos w=3u l=1u ng=2 ; nmos diode, 0.35 V overdrive
-
-* y input fcs: each device has its own tail and the rppd between the
-* sources sets the transconductance, so the pair stays linear over the
-* code 0 swing and its gm tracks the oscillator's own resistors. the
-* devices on y dump into the rails, so the reference pin carries no tail
-* difference
-XMPAY spay ib vdd vdd sg13_hv_pmos w=15u l=1u ng=3 ; 30 uA, 1.5 bias units
-XMPBY spby ib vdd vdd sg13_hv_pmos w=15u l=1u ng=3 ; 30 uA
-XRPY spay spby vss rppd w=0.5u l=30.5u b=0 ; 16 kohm, linear to 0.75 V at 30 uA
-XPY1 vss y spay vdd sg13_hv_pmos w=50u l=2u ng=10 ; 0.2 V overdrive leaves the tail 0.4 V at 3.0 V, -40 C
-XPY2 q ref spby vdd sg13_hv_pmos w=50u l=2u ng=10 ; ref side drives the gain node
-XMNAY snay nr vss vss sg13_hv_nmos w=4.5u l=1u ng=3 ; 30 uA
-XMNBY snby nr vss vss sg13_hv_nmos w=4.5u l=1u ng=3 ; 30 uA
-XRNY snay snby vss rppd w=0.5u l=30.5u b=0 ; 16 kohm
-XNY1 vdd y snay vss sg13_hv_nmos w=16u l=2u ng=4 ; 0.2 V overdrive
-XNY2 q ref snby vss sg13_hv_nmos w=16u l=2u ng=4 ; ref side
-
-* x input fcs, a copy of the y fcs
-XMPAX spax ib vdd vdd sg13_hv_pmos w=15u l=1u ng=3 ; copy of XMPAY
-XMPBX spbx ib vdd vdd sg13_hv_pmos w=15u l=1u ng=3 ; copy of XMPBY
-XRPX spax spbx vss rppd w=0.5u l=30.5u b=0 ; copy of XRPY
-XPX1 vss xs spax vdd sg13_hv_pmos w=50u l=2u ng=10 ; copy of XPY1
-XPX2 q ref spbx vdd sg13_hv_pmos w=50u l=2u ng=10 ; copy of XPY2
-XMNAX snax nr vss vss sg13_hv_nmos w=4.5u l=1u ng=3 ; copy of XMNAY
-XMNBX snbx nr vss vss sg13_hv_nmos w=4.5u l=1u ng=3 ; copy of XMNBY
-XRNX snax snbx vss rppd w=0.5u l=30.5u b=0 ; copy of XRNY
-XNX1 vdd xs snax vss sg13_hv_nmos w=16u l=2u ng=4 ; copy of XNY1
-XNX2 q ref snbx vss sg13_hv_nmos w=16u l=2u ng=4 ; copy of XNY2
-
-* output fcs
-XMPO spo ib vdd vdd sg13_hv_pmos w=200u l=1u ng=40 ; 400 uA, 280 uA at the slow bias, above the 0.26 mA peak at code 0
-XMNO sno nr vss vss sg13_hv_nmos w=60u l=1u ng=40 ; 400 uA
-XM13 x q sno vss sg13_hv_nmos w=36u l=0.5u ng=6 ; 0.2 V overdrive, x pole near 1 GHz
-XM14 z ref sno vss sg13_hv_nmos w=36u l=0.5u ng=6 ; z side
-XM15 x q spo vdd sg13_hv_pmos w=60u l=0.5u ng=10 ; 0.3 V overdrive
-XM16 z ref spo vdd sg13_hv_pmos w=60u l=0.5u ng=10 ; z side
-
-* compensation
-XCC x q cap_cmim w=8u l=8u ; 70 fF miller cap, follower crossover near 120 MHz
-.ends
