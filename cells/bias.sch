@@ -318,219 +318,219 @@ C {opin.sym} 4600 -20 0 0 {name=p7 lab=bgood}
 C {opin.sym} 5060 -380 0 0 {name=p8 lab=run}
 C {opin.sym} 5060 -60 0 0 {name=p9 lab=runb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 -200 0 1 {name=M1 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X w=8u l=2u ng=4 m=1}
+C {sg13g2_pr/rppd.sym} 320 -80 0 0 {name=RS model=rppd spiceprefix=X w=1u l=48.5u m=1 b=0 body=vss value=12.6k}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -560 0 1 {name=P3 model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -560 0 0 {name=P4 model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -40 0 0 {name=MA model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 -40 0 0 {name=MB model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1980 -40 0 0 {name=MC model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -200 0 0 {name=MS model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -200 0 0 {name=MD model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -560 0 0 {name=PU model=sg13_hv_pmos spiceprefix=X w=0.5u l=10u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -200 0 0 {name=MR model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 -200 0 0 {name=IN model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -560 0 0 {name=IP model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -560 0 0 {name=PE model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -40 0 0 {name=NE model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 -560 0 0 {name=PC model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 -200 0 0 {name=MK model=sg13_hv_nmos spiceprefix=X w=8u l=2u ng=4 m=1}
+C {sg13g2_pr/rppd.sym} 2260 -80 0 0 {name=RK model=rppd spiceprefix=X w=1u l=51.9u m=1 b=0 body=vss value=13.5k}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 -200 0 0 {name=MQ model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 -200 0 0 {name=MZ model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2840 -560 0 0 {name=PD model=sg13_hv_pmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {sg13g2_pr/rppd.sym} 2860 -440 0 0 {name=RH model=rppd spiceprefix=X w=0.5u l=48u m=1 b=0 body=vss value=24.8k}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2840 -200 0 0 {name=MT model=sg13_hv_nmos spiceprefix=X w=1u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -200 0 0 {name=MX model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -560 0 0 {name=PY model=sg13_hv_pmos spiceprefix=X w=1u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2680 -200 0 0 {name=CI model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2680 -560 0 0 {name=CJ model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3520 -200 0 0 {name=GN1 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3380 -200 0 0 {name=GN2 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3240 -200 0 0 {name=GN3 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3240 -560 0 0 {name=GP1 model=sg13_hv_pmos spiceprefix=X w=6u l=0.45u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3240 -460 0 0 {name=GP2 model=sg13_hv_pmos spiceprefix=X w=6u l=0.45u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3240 -360 0 0 {name=GP3 model=sg13_hv_pmos spiceprefix=X w=6u l=0.45u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3680 -200 0 0 {name=DI model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3680 -560 0 0 {name=DJ model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3820 -200 0 0 {name=DN model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3820 -560 0 0 {name=DP model=sg13_hv_pmos spiceprefix=X w=0.5u l=20u ng=1 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3920 -350 0 1 {name=CD model=cap_cmim spiceprefix=X w=27u l=27u m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4320 -200 0 0 {name=BI model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4320 -560 0 0 {name=BJ model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4460 -200 0 0 {name=BN model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4460 -560 0 0 {name=BP model=sg13_hv_pmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4760 -320 0 0 {name=AN1 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4760 -200 0 0 {name=AN2 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4760 -560 0 0 {name=AP1 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4620 -560 0 0 {name=AP2 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4940 -200 0 0 {name=ON model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4940 -560 0 0 {name=OP model=sg13_hv_pmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
+C {sg13g2_pr/cap_cpara.sym} 4380 -350 0 0 {name=CW_bgb model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4520 -350 0 0 {name=CW_bgood model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2330 -410 2 1 {name=CW_cmp model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2760 -300 0 0 {name=CW_cmpb model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3980 -410 2 1 {name=CW_dly model=cparasitic C=3.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 620 -730 2 1 {name=CW_en model=cparasitic C=3.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 -350 0 0 {name=CW_enb model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3360 -480 0 0 {name=CW_g1 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3360 -380 0 0 {name=CW_g2 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4700 -290 2 1 {name=CW_ga model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3600 -290 2 1 {name=CW_gd model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3740 -350 0 0 {name=CW_gdb model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1720 -110 0 0 {name=CW_ib_a model=cparasitic C=1.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1880 -110 0 0 {name=CW_ib_b model=cparasitic C=1.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2040 -110 0 0 {name=CW_ib_c model=cparasitic C=1.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3080 -410 2 1 {name=CW_low model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2200 -110 0 0 {name=CW_rk model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 260 -110 0 0 {name=CW_rs model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 5010 -350 0 0 {name=CW_run model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4940 -30 0 0 {name=CW_runb model=cparasitic C=3.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 -350 0 0 {name=CW_st model=cparasitic C=4.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2800 -470 0 0 {name=CW_vd1 model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2940 -140 0 0 {name=CW_vd2 model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 60 -270 0 0 {name=CW_vn model=cparasitic C=6.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 420 -250 0 0 {name=CW_vp model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 120 -200 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} 120 -150 0 0 {name=l2 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X w=8u l=2u ng=4 m=1}
 C {lab_pin.sym} 320 -200 0 1 {name=l3 lab=vss}
-C {sg13g2_pr/rppd.sym} 320 -80 0 0 {name=RS model=rppd spiceprefix=X w=1u l=48.5u m=1 b=0 body=vss value=12.6k}
 C {lab_pin.sym} 320 -30 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 -560 0 1 {name=P3 model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=2 m=1}
 C {lab_pin.sym} 120 -560 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 120 -610 0 0 {name=l6 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -560 0 0 {name=P4 model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=2 m=1}
 C {lab_pin.sym} 320 -560 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 320 -610 0 1 {name=l8 lab=vdd}
 C {lab_wire.sym} 200 -400 0 0 {name=w1 lab=vn}
 C {lab_wire.sym} 240 -340 0 0 {name=w2 lab=vp}
 C {lab_wire.sym} 260 -140 0 0 {name=w3 lab=rs}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 -560 0 0 {name=IP model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 740 -560 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 740 -610 0 1 {name=l10 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 -200 0 0 {name=IN model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 740 -200 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 740 -150 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 -560 0 0 {name=PE model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 860 -560 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 860 -610 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 860 -510 0 1 {name=l15 lab=vp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -560 0 0 {name=PU model=sg13_hv_pmos spiceprefix=X w=0.5u l=10u ng=1 m=1}
 C {lab_pin.sym} 1020 -560 0 1 {name=l16 lab=vdd}
 C {lab_pin.sym} 1020 -610 0 1 {name=l17 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -200 0 0 {name=MR model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 1020 -200 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 1020 -150 0 1 {name=l19 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -40 0 0 {name=NE model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 1020 -40 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 1020 -90 0 1 {name=l21 lab=vn}
 C {lab_pin.sym} 1020 10 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -200 0 0 {name=MD model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
 C {lab_pin.sym} 1140 -200 0 0 {name=l23 lab=vn}
 C {lab_pin.sym} 1180 -200 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 1180 -150 0 1 {name=l25 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -200 0 0 {name=MS model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
 C {lab_pin.sym} 1420 -200 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 1420 -250 0 1 {name=l27 lab=vp}
 C {lab_pin.sym} 1420 -150 0 1 {name=l28 lab=vss}
 C {lab_wire.sym} 1100 -380 0 0 {name=w4 lab=st}
 C {lab_wire.sym} 800 -380 0 0 {name=w5 lab=enb}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -40 0 0 {name=MA model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
 C {lab_pin.sym} 1640 -40 0 0 {name=l29 lab=vn}
 C {lab_pin.sym} 1680 -40 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 1680 10 0 1 {name=l31 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 -40 0 0 {name=MB model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
 C {lab_pin.sym} 1800 -40 0 0 {name=l32 lab=vn}
 C {lab_pin.sym} 1840 -40 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 1840 10 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1980 -40 0 0 {name=MC model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
 C {lab_pin.sym} 1960 -40 0 0 {name=l35 lab=vn}
 C {lab_pin.sym} 2000 -40 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 2000 10 0 1 {name=l37 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 -560 0 0 {name=PC model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=2 m=1}
 C {lab_pin.sym} 2220 -560 0 0 {name=l38 lab=vp}
 C {lab_pin.sym} 2260 -560 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 2260 -610 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 -200 0 0 {name=MK model=sg13_hv_nmos spiceprefix=X w=8u l=2u ng=4 m=1}
 C {lab_pin.sym} 2220 -200 0 0 {name=l41 lab=vn}
 C {lab_pin.sym} 2260 -200 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/rppd.sym} 2260 -80 0 0 {name=RK model=rppd spiceprefix=X w=1u l=51.9u m=1 b=0 body=vss value=13.5k}
 C {lab_pin.sym} 2260 -30 0 1 {name=l43 lab=vss}
 C {lab_wire.sym} 2200 -140 0 0 {name=w6 lab=rk}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 -200 0 0 {name=MZ model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 2400 -200 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 2400 -150 0 1 {name=l45 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 -200 0 0 {name=MQ model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 2540 -200 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 2540 -150 0 1 {name=l47 lab=vss}
 C {lab_wire.sym} 2330 -380 0 0 {name=w7 lab=cmp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2680 -560 0 0 {name=CJ model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 2700 -560 0 1 {name=l48 lab=vdd}
 C {lab_pin.sym} 2700 -610 0 1 {name=l49 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2680 -200 0 0 {name=CI model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 2700 -200 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 2700 -150 0 1 {name=l51 lab=vss}
 C {lab_wire.sym} 2760 -330 0 0 {name=w8 lab=cmpb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2840 -560 0 0 {name=PD model=sg13_hv_pmos spiceprefix=X w=1u l=1u ng=1 m=1}
 C {lab_pin.sym} 2860 -560 0 1 {name=l52 lab=vdd}
 C {lab_pin.sym} 2860 -610 0 1 {name=l53 lab=vdd}
-C {sg13g2_pr/rppd.sym} 2860 -440 0 0 {name=RH model=rppd spiceprefix=X w=0.5u l=48u m=1 b=0 body=vss value=24.8k}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2840 -200 0 0 {name=MT model=sg13_hv_nmos spiceprefix=X w=1u l=2u ng=1 m=1}
 C {lab_pin.sym} 2820 -200 0 0 {name=l54 lab=vn}
 C {lab_pin.sym} 2860 -200 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 2860 -150 0 1 {name=l56 lab=vss}
 C {lab_wire.sym} 2800 -500 0 0 {name=w9 lab=vd1}
 C {lab_wire.sym} 2900 -280 0 0 {name=w10 lab=vd2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -200 0 0 {name=MX model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
 C {lab_pin.sym} 3020 -200 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 3020 -150 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -560 0 0 {name=PY model=sg13_hv_pmos spiceprefix=X w=1u l=2u ng=1 m=1}
 C {lab_pin.sym} 2980 -560 0 0 {name=l59 lab=vp}
 C {lab_pin.sym} 3020 -560 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 3020 -610 0 1 {name=l61 lab=vdd}
 C {lab_wire.sym} 3080 -380 0 0 {name=w11 lab=low}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3240 -560 0 0 {name=GP1 model=sg13_hv_pmos spiceprefix=X w=6u l=0.45u ng=2 m=1}
 C {lab_pin.sym} 3260 -560 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 3260 -610 0 1 {name=l63 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3240 -460 0 0 {name=GP2 model=sg13_hv_pmos spiceprefix=X w=6u l=0.45u ng=2 m=1}
 C {lab_pin.sym} 3260 -460 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3240 -360 0 0 {name=GP3 model=sg13_hv_pmos spiceprefix=X w=6u l=0.45u ng=2 m=1}
 C {lab_pin.sym} 3260 -360 0 1 {name=l65 lab=vdd}
 C {lab_wire.sym} 3360 -510 0 0 {name=w12 lab=g1}
 C {lab_wire.sym} 3360 -410 0 0 {name=w13 lab=g2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3240 -200 0 0 {name=GN3 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 3260 -200 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 3260 -150 0 1 {name=l67 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3380 -200 0 0 {name=GN2 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 3400 -200 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} 3400 -150 0 1 {name=l69 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3520 -200 0 0 {name=GN1 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 3540 -200 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 3540 -150 0 1 {name=l71 lab=vss}
 C {lab_wire.sym} 3600 -260 0 0 {name=w14 lab=gd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3680 -560 0 0 {name=DJ model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 3700 -560 0 1 {name=l72 lab=vdd}
 C {lab_pin.sym} 3700 -610 0 1 {name=l73 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3680 -200 0 0 {name=DI model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 3700 -200 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 3700 -150 0 1 {name=l75 lab=vss}
 C {lab_wire.sym} 3740 -380 0 0 {name=w15 lab=gdb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3820 -560 0 0 {name=DP model=sg13_hv_pmos spiceprefix=X w=0.5u l=20u ng=1 m=1}
 C {lab_pin.sym} 3840 -560 0 1 {name=l76 lab=vdd}
 C {lab_pin.sym} 3840 -610 0 1 {name=l77 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3820 -200 0 0 {name=DN model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 3840 -200 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 3840 -150 0 1 {name=l79 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3920 -350 0 1 {name=CD model=cap_cmim spiceprefix=X w=27u l=27u m=1}
 C {lab_pin.sym} 3920 -320 0 1 {name=l80 lab=vss}
 C {lab_wire.sym} 3980 -380 0 0 {name=w16 lab=dly}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4320 -560 0 0 {name=BJ model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 4340 -560 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 4340 -610 0 1 {name=l82 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4320 -200 0 0 {name=BI model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 4340 -200 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 4340 -150 0 1 {name=l84 lab=vss}
 C {lab_wire.sym} 4380 -380 0 0 {name=w17 lab=bgb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4460 -560 0 0 {name=BP model=sg13_hv_pmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 4480 -560 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 4480 -610 0 1 {name=l86 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4460 -200 0 0 {name=BN model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 4480 -200 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 4480 -150 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4620 -560 0 0 {name=AP2 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 4640 -560 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 4640 -610 0 1 {name=l90 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4760 -560 0 0 {name=AP1 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 4780 -560 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 4780 -610 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4760 -320 0 0 {name=AN1 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 4780 -320 0 1 {name=l93 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4760 -200 0 0 {name=AN2 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 4780 -200 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 4780 -150 0 1 {name=l95 lab=vss}
 C {lab_wire.sym} 4780 -420 0 0 {name=w18 lab=runb}
 C {lab_wire.sym} 4740 -260 0 0 {name=w19 lab=ga}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4940 -560 0 0 {name=OP model=sg13_hv_pmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 4960 -560 0 1 {name=l96 lab=vdd}
 C {lab_pin.sym} 4960 -610 0 1 {name=l97 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4940 -200 0 0 {name=ON model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 4960 -200 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 4960 -150 0 1 {name=l99 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4380 -350 0 0 {name=CW_bgb model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 4380 -320 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4520 -350 0 0 {name=CW_bgood model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 4520 -320 0 0 {name=l101 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2330 -410 2 1 {name=CW_cmp model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 2330 -440 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2760 -300 0 0 {name=CW_cmpb model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2760 -270 0 0 {name=l103 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3980 -410 2 1 {name=CW_dly model=cparasitic C=3.5f spiceprefix=X}
 C {lab_pin.sym} 3980 -440 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 620 -730 2 1 {name=CW_en model=cparasitic C=3.5f spiceprefix=X}
 C {lab_pin.sym} 620 -760 0 1 {name=l105 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -350 0 0 {name=CW_enb model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 800 -320 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3360 -480 0 0 {name=CW_g1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3360 -450 0 1 {name=l107 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3360 -380 0 0 {name=CW_g2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3360 -350 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4700 -290 2 1 {name=CW_ga model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 4700 -320 0 0 {name=l109 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3600 -290 2 1 {name=CW_gd model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 3600 -320 0 1 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3740 -350 0 0 {name=CW_gdb model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 3740 -320 0 0 {name=l111 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1720 -110 0 0 {name=CW_ib_a model=cparasitic C=1.5f spiceprefix=X}
 C {lab_pin.sym} 1720 -80 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1880 -110 0 0 {name=CW_ib_b model=cparasitic C=1.5f spiceprefix=X}
 C {lab_pin.sym} 1880 -80 0 0 {name=l113 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2040 -110 0 0 {name=CW_ib_c model=cparasitic C=1.5f spiceprefix=X}
 C {lab_pin.sym} 2040 -80 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3080 -410 2 1 {name=CW_low model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 3080 -440 0 1 {name=l115 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 -110 0 0 {name=CW_rk model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2200 -80 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 -110 0 0 {name=CW_rs model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 260 -80 0 0 {name=l117 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5010 -350 0 0 {name=CW_run model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 5010 -320 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4940 -30 0 0 {name=CW_runb model=cparasitic C=3.5f spiceprefix=X}
 C {lab_pin.sym} 4940 0 0 0 {name=l119 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -350 0 0 {name=CW_st model=cparasitic C=4.5f spiceprefix=X}
 C {lab_pin.sym} 1100 -320 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 -470 0 0 {name=CW_vd1 model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 2800 -440 0 0 {name=l121 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2940 -140 0 0 {name=CW_vd2 model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 2940 -110 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 60 -270 0 0 {name=CW_vn model=cparasitic C=6.5f spiceprefix=X}
 C {lab_pin.sym} 60 -240 0 0 {name=l123 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 -250 0 0 {name=CW_vp model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 420 -220 0 0 {name=l124 lab=vss}

@@ -57,9 +57,9 @@ slow bias, above the
 T {400 uA} 2590 -25 0 0 0.2 0.2 {}
 T {z side} 2670 -405 0 1 0.2 0.2 {}
 T {z side} 2670 -205 0 1 0.2 0.2 {}
-T {70 fF miller cap,
+T {CC 70 fF miller cap,
 follower crossover
-near 120 MHz} 2160 -350 0 0 0.2 0.2 {}
+near 120 MHz} 2150 -110 0 0 0.2 0.2 {}
 T {estimated wire loads on the kit's cparasitic} 2150 120 0 0 0.25 0.25 {}
 N -120 -640 2880 -640 {lab=vdd}
 N -120 80 2880 80 {lab=vss}
@@ -181,79 +181,97 @@ C {opin.sym} 2960 -210 0 0 {name=p6 lab=z}
 C {ipin.sym} -60 -200 0 0 {name=p7 lab=ref}
 C {ipin.sym} -60 -490 0 0 {name=p8 lab=ib}
 C {sg13g2_pr/sg13_hv_pmos.sym} 160 -560 0 1 {name=MB model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=2 m=1}
-C {lab_pin.sym} 140 -560 0 0 {name=l1 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 -560 0 0 {name=MR model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=2 m=1}
-C {lab_pin.sym} 300 -560 0 1 {name=l2 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 0 0 0 {name=MNR model=sg13_hv_nmos spiceprefix=X w=3u l=1u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -560 0 0 {name=MPAY model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -560 0 1 {name=MPBY model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
+C {sg13g2_pr/rppd.sym} 890 -490 3 1 {name=RPY model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -380 0 0 {name=PY1 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -380 0 1 {name=PY2 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=MNAY model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 0 0 1 {name=MNBY model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
+C {sg13g2_pr/rppd.sym} 890 -130 3 1 {name=RNY model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 -180 0 0 {name=NY1 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -180 0 1 {name=NY2 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -560 0 1 {name=MPAX model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -560 0 0 {name=MPBX model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
+C {sg13g2_pr/rppd.sym} 1690 -490 1 0 {name=RPX model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -380 0 1 {name=PX1 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -380 0 0 {name=PX2 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 0 0 1 {name=MNAX model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MNBX model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
+C {sg13g2_pr/rppd.sym} 1690 -130 1 0 {name=RNX model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 -180 0 1 {name=NX1 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -180 0 0 {name=NX2 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -560 0 0 {name=MPO model=sg13_hv_pmos spiceprefix=X w=200u l=1u ng=40 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 0 0 0 {name=MNO model=sg13_hv_nmos spiceprefix=X w=60u l=1u ng=40 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -180 0 0 {name=M13 model=sg13_hv_nmos spiceprefix=X w=36u l=0.5u ng=6 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2760 -180 0 1 {name=M14 model=sg13_hv_nmos spiceprefix=X w=36u l=0.5u ng=6 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -380 0 0 {name=M15 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -380 0 1 {name=M16 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2250 -280 1 0 {name=CC model=cap_cmim spiceprefix=X w=8u l=8u m=1}
+C {sg13g2_pr/cap_cpara.sym} 100 -460 0 0 {name=CW_ib model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 340 -350 0 0 {name=CW_nr model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1290 -250 0 0 {name=CW_q model=cparasitic C=4.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 -170 0 0 {name=CW_ref model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 -100 0 0 {name=CW_snax model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 780 -100 0 0 {name=CW_snay model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1580 -100 0 0 {name=CW_snbx model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 -100 0 0 {name=CW_snby model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2630 -100 0 0 {name=CW_sno model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 -460 0 0 {name=CW_spax model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 780 -460 0 0 {name=CW_spay model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1580 -460 0 0 {name=CW_spbx model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 -460 0 0 {name=CW_spby model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2630 -460 0 0 {name=CW_spo model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2440 -250 0 0 {name=CW_x model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2030 -210 0 0 {name=CW_xs model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 550 -250 0 0 {name=CW_y model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2900 -180 0 0 {name=CW_z model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 140 -560 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 300 -560 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 300 0 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 180 0 0 0 {name=l4 lab=nr}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -560 0 0 {name=MPAY model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
 C {lab_pin.sym} 620 -560 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 660 -560 0 1 {name=l6 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -380 0 0 {name=PY1 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
 C {lab_pin.sym} 660 -380 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 660 -320 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 -180 0 0 {name=NY1 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
 C {lab_pin.sym} 660 -180 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 660 -240 0 1 {name=l10 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=MNAY model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
 C {lab_pin.sym} 620 0 0 0 {name=l11 lab=nr}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/rppd.sym} 890 -490 3 1 {name=RPY model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
-C {sg13g2_pr/rppd.sym} 890 -130 3 1 {name=RNY model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -560 0 1 {name=MPBY model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
 C {lab_pin.sym} 1160 -560 0 1 {name=l13 lab=ib}
 C {lab_pin.sym} 1120 -560 0 0 {name=l14 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -380 0 1 {name=PY2 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
 C {lab_pin.sym} 1160 -380 0 1 {name=l15 lab=ref}
 C {lab_pin.sym} 1120 -380 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -180 0 1 {name=NY2 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
 C {lab_pin.sym} 1160 -180 0 1 {name=l17 lab=ref}
 C {lab_pin.sym} 1120 -180 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 0 0 1 {name=MNBY model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
 C {lab_pin.sym} 1160 0 0 1 {name=l19 lab=nr}
 C {lab_pin.sym} 1120 0 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -560 0 0 {name=MPBX model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
 C {lab_pin.sym} 1420 -560 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} 1460 -560 0 1 {name=l22 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -380 0 0 {name=PX2 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
 C {lab_pin.sym} 1420 -380 0 0 {name=l23 lab=ref}
 C {lab_pin.sym} 1460 -380 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -180 0 0 {name=NX2 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
 C {lab_pin.sym} 1420 -180 0 0 {name=l25 lab=ref}
 C {lab_pin.sym} 1460 -180 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MNBX model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
 C {lab_pin.sym} 1420 0 0 0 {name=l27 lab=nr}
 C {lab_pin.sym} 1460 0 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/rppd.sym} 1690 -490 1 0 {name=RPX model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
-C {sg13g2_pr/rppd.sym} 1690 -130 1 0 {name=RNX model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -560 0 1 {name=MPAX model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
 C {lab_pin.sym} 1960 -560 0 1 {name=l29 lab=ib}
 C {lab_pin.sym} 1920 -560 0 0 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -380 0 1 {name=PX1 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
 C {lab_pin.sym} 1920 -380 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1920 -320 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1940 -180 0 1 {name=NX1 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
 C {lab_pin.sym} 1920 -180 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 1920 -240 0 0 {name=l34 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1940 0 0 1 {name=MNAX model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
 C {lab_pin.sym} 1960 0 0 1 {name=l35 lab=nr}
 C {lab_pin.sym} 1920 0 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2250 -280 1 0 {name=CC model=cap_cmim spiceprefix=X w=8u l=8u m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -380 0 0 {name=M15 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
 C {lab_pin.sym} 2320 -380 0 1 {name=l37 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -180 0 0 {name=M13 model=sg13_hv_nmos spiceprefix=X w=36u l=0.5u ng=6 m=1}
 C {lab_pin.sym} 2320 -180 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -560 0 0 {name=MPO model=sg13_hv_pmos spiceprefix=X w=200u l=1u ng=40 m=1}
 C {lab_pin.sym} 2480 -560 0 0 {name=l39 lab=ib}
 C {lab_pin.sym} 2520 -560 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 0 0 0 {name=MNO model=sg13_hv_nmos spiceprefix=X w=60u l=1u ng=40 m=1}
 C {lab_pin.sym} 2480 0 0 0 {name=l41 lab=nr}
 C {lab_pin.sym} 2520 0 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -380 0 1 {name=M16 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
 C {lab_pin.sym} 2780 -380 0 1 {name=l43 lab=ref}
 C {lab_pin.sym} 2740 -380 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2760 -180 0 1 {name=M14 model=sg13_hv_nmos spiceprefix=X w=36u l=0.5u ng=6 m=1}
 C {lab_pin.sym} 2780 -180 0 1 {name=l45 lab=ref}
 C {lab_pin.sym} 2740 -180 0 0 {name=l46 lab=vss}
 C {lab_wire.sym} 780 -490 0 0 {name=w1 lab=spay}
@@ -267,39 +285,21 @@ C {lab_wire.sym} 1580 -130 0 0 {name=w8 lab=snbx}
 C {lab_wire.sym} 1800 -130 0 0 {name=w9 lab=snax}
 C {lab_wire.sym} 2630 -490 0 0 {name=w10 lab=spo}
 C {lab_wire.sym} 2630 -130 0 0 {name=w11 lab=sno}
-C {sg13g2_pr/cap_cpara.sym} 100 -460 0 0 {name=CW_ib model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 100 -430 0 0 {name=l47 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 -350 0 0 {name=CW_nr model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 340 -320 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1290 -250 0 0 {name=CW_q model=cparasitic C=4.5f spiceprefix=X}
 C {lab_pin.sym} 1290 -220 0 0 {name=l49 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 -170 0 0 {name=CW_ref model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 0 -140 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 -100 0 0 {name=CW_snax model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 1800 -70 0 0 {name=l51 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 -100 0 0 {name=CW_snay model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 780 -70 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1580 -100 0 0 {name=CW_snbx model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 1580 -70 0 0 {name=l53 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -100 0 0 {name=CW_snby model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 1000 -70 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2630 -100 0 0 {name=CW_sno model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 2630 -70 0 0 {name=l55 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 -460 0 0 {name=CW_spax model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 1800 -430 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 -460 0 0 {name=CW_spay model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 780 -430 0 0 {name=l57 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1580 -460 0 0 {name=CW_spbx model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 1580 -430 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -460 0 0 {name=CW_spby model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 1000 -430 0 0 {name=l59 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2630 -460 0 0 {name=CW_spo model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 2630 -430 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2440 -250 0 0 {name=CW_x model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 2440 -220 0 0 {name=l61 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2030 -210 0 0 {name=CW_xs model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2030 -180 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 550 -250 0 0 {name=CW_y model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 550 -220 0 0 {name=l63 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2900 -180 0 0 {name=CW_z model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2900 -150 0 0 {name=l64 lab=vss}
