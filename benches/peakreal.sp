@@ -55,10 +55,14 @@ xpeak vdd 0 v2 xa mid ibias pk rep peakdet
 xcomp vdd 0 pk rep vref clk out strongarm
 cout out 0 10f
 
+* probe that only follows the comparator once the ramp has begun
+barm armed 0 v = time > {tstart} ? v(out) : 0
+
 .control
-save v(out) v(clk) v(v2) v(xa) v(mid) v(vdd)
+save v(out) v(armed) v(clk) v(v2) v(xa) v(mid) v(vdd)
 * the run ends at the decision, which saves the clock edges after it
-stop when v(out) > $&out_high
+* a decision before the ramp (the turn-on kick can set the latch) must not end the run
+stop when v(armed) > $&out_high
 tran 1n 85u 0 2n
 
 let half = v(vdd)/2

@@ -3,19 +3,20 @@
 .subckt oscillator_network vdd vss mid tap v1 v2 xa xb xc run runb d0 d1 d2 d3 d4
 
 * r1 and r3 with their lead caps: the followers of cc_a, cc_b and cc_c lag
-* about 5 to 6 degrees each at w0, which adds excess gain. cl3 = 1.8 pF on
-* r3 cancels the lag of cc_c alone, so that v2 follows v1 by 90 degrees;
-* cl = 2.3 pF on r1 cancels part of the other two and puts th near 14 at
-* tt, 12 at slow and 15.5 at fast, where the compressor still holds the
-* code 0 swing near 0.5 V; more excess gain runs it away to the rails.
+* about 5 to 6 degrees each at w0, which adds excess gain. the phase of v1
+* against v2 is set by the v2 to v1 path alone, so cl = 4 pF on r1 cancels
+* the lags of cc_a and cc_b there (quadrature within 0.3 degrees at tt).
+* cl3 = 0.3 pF on r3 then leaves th near 13 at tt, 11 at slow and 14 at
+* fast, where the compressor still holds the code 0 swing; more excess
+* gain runs it away to the rails.
 * rls and rls3 = 1 kohm keep the caps off the x nodes above 30 MHz, so the
 * followers keep their phase margin (cc_b: 50 degrees without, 69 with)
 xr1 xb mid vss rppd w=2u l=15.16u m=1 b=0
-xcl xls mid cap_cmim w=39.2u l=39.2u m=1
+xcl xls mid cap_cmim w=51.6u l=51.6u m=1
 xrls xb xls vss rppd w=2u l=7.5u m=1 b=0
 xr2 v2 mid vss rppd w=2u l=15.16u m=1 b=0
 xr3 xc mid vss rppd w=2u l=15.16u m=1 b=0
-xcl3 xls3 mid cap_cmim w=35u l=35u m=1
+xcl3 xls3 mid cap_cmim w=14.3u l=14.3u m=1
 xrls3 xc xls3 vss rppd w=2u l=7.5u m=1 b=0
 
 * r4 trim ladder, with its lead cap: the follower lag of cc_a (4.2 ns) in

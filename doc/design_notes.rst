@@ -200,3 +200,87 @@ ran past that peak to about 1 V (1.55 pF beside R1). A compressor whose second p
 times the first did not move the limit. The lead capacitor beside R1 is now 2.3 pF, which puts
 the threshold near 12.6 at slow, 15 at tt and 16 at fast (``mc`` bench without mismatch) and the
 code-0 swing at 257, 370 and 490 mV.
+
+R4 ladder steps that depended on the switch
+-------------------------------------------
+
+Each binary segment used to be shunted by one CMOS switch, so each step was the segment less
+the segment in parallel with the switch. The MSB step depended on the switch resistance more
+than the four lower steps together, and the segments were corrected for the typical 57 Ohm
+switch. Cold, weak switches made the 15→16 step uneven (DNL 1.05 LSB at slow), and strong
+switches at ss, −40 C and 3.6 V made it −5 Ohm, so the ladder was not monotonic. The ladder now
+has a bypass switch and an equal series switch for every bit, so every code has exactly five
+switches on in series and each step is the rppd alone. The segments are 30 Ohm units (two in
+parallel for the LSB, 1, 2, 4 and 8 in series for the others), each switch is a 160 um NMOS
+with a 480 um PMOS so that the resistance stays flat over the node voltage, and the PMOS wells
+sit on their mid-side terminals. The ``r4dac`` bench reads a DNL of at most 0.07 LSB and a
+monotonic ladder at tt, slow, fast and the four crossings.
+
+Up shifter high while vddd is absent
+------------------------------------
+
+At ff, 85 C and 3.0 V the latch of ``lvlup`` could power up with its output high, and the
+0.3 uA keeper could not overturn it. Each shifter now has a vddd detector (a 1 um NMOS gated by
+vddd against a long PMOS) that pulls the latch's second node low while vddd is absent, so the
+output is low whatever state the latch powered up in. A first form that gated the output with a
+NOR made the ``startup`` bench stop on timestep too small during the supply ramp and was
+replaced. The ``lvlshift`` bench, which now starts the unpowered latch in its bad state, reads at
+most 0.5 uV at all seven corners.
+
+Comparator strobe
+-----------------
+
+About 60 % of the time points of the ``cal`` run fell at clock edges, while the comparator's
+decision is used in 8 of every 32 cycles. The logic now has a latch-based clock gate that
+strobes the comparator only in the cycles whose decision is read, and the analog top takes the
+strobe through its level shifter in place of clk. On the conveyors of the first circuit the
+``cal`` run fell from 18 to 8.2 min of CPU at tt and from more than 45 to 17.4 min at slow, with
+done at 178 us at every corner. The ``startup`` and ``mc`` benches hold the strobe low.
+
+Solver stops at comparator edges
+--------------------------------
+
+At a failing step every node turns NaN, at any step size and with either matrix solver (KLU or
+Sparse 1.3). The stops fall at random, about once in 150 comparator edges at slow, and any
+change of the numerics moves them, even a rebuild of the kit's PSP source with OpenVAF. Three
+changes of the comparator were tried and recorded, and none removed the stops: a sharp
+evaluation edge (1 of 8 runs at slow stopped), a 100 ns evaluation window delayed by 16 ns
+(5 of 12 at slow, 4 of 12 at fast) and one equalizing NMOS between the latch outputs in place
+of the two resets to vss (2 to 3 of 12). The cause is not found, and fewer comparator edges is
+the only measure taken so far.
+
+Operating point of the comparator
+---------------------------------
+
+The operating point of the ``peakdet`` bench fails gmin and source stepping and converges only
+through ngspice's transient fallback, because the internal nodes of the NOR gates' PMOS stacks
+in ``strongarm`` float at DC. A 1 GOhm diagnostic resistor on each made it converge. It is not
+fixed in the cell yet.
+
+Operating point behind the mid divider
+--------------------------------------
+
+At slow the ``conveyor`` bench found no operating point with ``mid`` taken from ``midgen``, while
+the conveyors' reference-pin currents moved ``mid`` by about 115 mV. The bench now takes ``mid``
+from half of vdd through 100 Ohm, since ``mid`` is only the reference of its sweeps. The
+``stab``, ``startup`` and ``peakreal`` benches keep ``midgen``.
+
+Detector threshold with the real conveyor
+-----------------------------------------
+
+With ``xa`` from the real cc_a at code 15, ``mid`` from ``midgen`` and the bias from ``bias``, the
+``peakreal`` bench read its threshold within ±5 mV at tt, slow and fast on the first conveyors.
+The figure moves by about ±2 mV with the time of the decision and read 8 mV lower when the
+decision came before the detector had settled, so the bench holds the amplitude until 30 us.
+The deck runs at ``reltol=1e-4``, because at 3e-4 it stopped with timestep too small at a
+comparator edge in two of two runs at tt.
+
+Clamps between en and bias-good
+-------------------------------
+
+The supply-order run (vddd first, vdd over 1 ms) showed that once en starts the bias at a vdd
+near 1.7 V, the conveyors push v2 off ``mid`` by 540 mV and v1 off ``tap`` by 881 mV while the
+clamps still hold, because the clamp switches' gates sit on a partial supply. The clamps release
+only at bias-good (vdd = 2.54 V at tt), after the kick has decayed, and the oscillator started
+0.42 us later. Gating the conveyors' bias by bias-good or stronger clamps would remove the kick,
+and neither is done yet.

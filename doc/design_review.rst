@@ -6,7 +6,9 @@ concrete cases through it by hand (headroom, range, stability and start-up at th
 the logic's sequences, run time) and reported only faults they could show. A second reading of
 the plan and the specification added cases 16 to 18, and case 19 came from the first
 calibration on transistors, which changed the lead network of the plan. Each row below states
-the failing case, its severity, the fix taken and the run or test that covers it. A cover named
+the failing case, its severity, the fix taken and the run or test that covers it. Cases 20 to
+31 come from the review of the first circuit on transistors, held after it first calibrated at
+typical. A cover named
 as pending is not built or not met yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -146,3 +148,63 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
        behind 1 kOhm that keeps it off the follower's X node above 30 MHz, and 2.2 pF beside R4
        for the frequency pull of cc_a. The threshold code moved to about 16.
      - ``cal.quad_err_deg`` (row ``function_tt``), ``stab`` bench, ``mc.th_code``
+   * - 20
+     - The conveyors were linear over about ±0.2 V at slow, not ±0.55 V. The slow bias gave a 226 uA output tail, X clipped at −231 uA, X/Y read 0.757 at −0.5 V, and the code-0 swing reached 722 mV at fast.
+     - serious
+     - Input stages with split tails and rppd degeneration between the sources, output tails of 400 uA (280 uA at the slow bias), and a compressor that holds the code-0 swing. Static Y→X gain within 0.8 % over ±0.45 V at tt and 0.4 % at fast. At slow X meets its headroom near +0.42 V (8.8 %), which stays open.
+     - own rows ``conveyor_gain_yx_swing``, ``conveyor_soft_gain_yx_swing``, ``conveyor_rx`` and their twins at every corner, ``startup.amp_init_mv``, ``thd`` row
+   * - 21
+     - The threshold code moved about 11 codes across the corners (8.7 at slow, 15 at tt, 20 at fast), because the compressor's linear term (1/rc less gm/2) did not track, and the followers' lag is a time while the period follows the passives.
+     - serious
+     - A compressor of two floating pairs whose linear terms cancel by device ratio (a fixed 4.4 to 4.8 % of 1/R2 over the corners), and degenerated input stages whose transconductance follows the rppd. The ``mc`` bench without mismatch reads 12.6 at slow, 15.0 at tt and 16.0 at fast.
+     - own row ``threshold_code`` at tt, slow and fast
+   * - 22
+     - Seed 13 at slow read its threshold at 0.57 and did not start. The compressor's linear term was a difference of two large conductances set by three mirrors.
+     - serious
+     - The cancellation is now a device ratio. Under mismatch the DC offset of v2 raised the compressor's conductance with its square (a seed 66 mV off lost 5 codes), so both pairs are referred to the mean of z. The offsets of the degenerated input stages (small split tails) still leave a spread of about ±3 codes and kick v2 by 20 mV at a code step, so two of the first 13 seeds cannot be read.
+     - locked rows ``mismatch_start``, ``mismatch_margin``; own row ``threshold_code_seeds``
+   * - 23
+     - A seed with its threshold at 3 starts at 141 mV and reads a margin of 3 LSB, yet no code reaches 200 mV.
+     - serious
+     - The ``mc`` bench prints the code that the calibration reaches, from the threshold and the code-0 swing (the square of the settled swing falls linearly with the code), and its distance from either end of the range.
+     - own row ``calibrated_margin`` over the 20 seeds, ``tests/test_growth.py``
+   * - 24
+     - The tails' difference current left through the reference pins and moved ``mid`` by +114 mV at slow, and the detector bench drove xa and ``mid`` from ideal sources.
+     - serious
+     - The input stages now drain into the rails, so their reference pins carry no tail current. The conveyors' X offsets still reach ``mid`` through the Z outputs and R2, and the offset stays open. The detector is read with the real cc_a, ``midgen`` and ``bias``.
+     - own rows ``mid_offset`` and ``peakreal_threshold``
+   * - 25
+     - The ``stab`` and ``conveyor`` benches fed ideal bias currents and a 260 Ohm ``mid``, held R4 at code 0, left the detector off and kept a drifted copy of the passives.
+     - serious
+     - One ``oscillator_network`` subcircuit serves the oscillator and the ``stab`` bench, with the real ``bias``, ``midgen`` and ``peakdet`` in place, at codes 0 and 31. cc_a read 52.4 degrees at code 31, and its Miller capacitor is now 110 fF.
+     - locked rows ``phase_margin_a/b/c``
+   * - 26
+     - At the crossings, ``lvlup`` rose to 3 V while vddd was absent (ff, 85 C, 3.0 V), the ladder was not monotonic at ss, −40 C, 3.6 V, and ``peakdet`` stopped on timestep too small.
+     - serious
+     - Each ``lvlup`` has a vddd detector that resets its latch while vddd is absent. The ladder has a series switch beside each bypass switch, so that every code has five switches on and each step is the rppd alone. The solver stops of ``peakdet`` are not removed (three recorded attempts).
+     - ``make crossings`` and its table in ``doc/crossings.rst``; own rows ``level_shift_off``, ``r4dac_monotonic``, ``r4dac_dnl``
+   * - 27
+     - The ``cal`` run at slow ran past its 30 min limit, so four rows had no slow figure, while the comparator's decision is used in 8 of every 32 cycles.
+     - serious
+     - The logic strobes the comparator through a latch-based clock gate in the deciding cycles only, and the ``startup`` and ``mc`` benches hold the strobe low.
+     - CPU time of each bench in the README, ``cal`` under 20 min a corner
+   * - 28
+     - The leaf schematics were typed out by a script from device lists, with a label on every pin and no wires.
+     - serious
+     - Every leaf cell is drawn in xschem by hand as its only source, with wires on the signal paths, boxed and named sections and the reason for each size beside the device. The conveyors, the bias generator and the comparator have a symbol that sets their port order. The device lists and the script that typed them out are gone.
+     - CI netlists the drawn cells; LVS of the drawn conveyors once they are laid out (pending)
+   * - 29
+     - ``.ci/run`` installed Python packages with the system pip, which stops at externally-managed-environment.
+     - minor
+     - A virtual environment under build/, which ``make test`` and ``make cal`` also set up.
+     - CI with the distribution's Python first on PATH
+   * - 30
+     - The supply order with vddd first and a 1 ms vdd ramp was never run on the whole circuit, and the logic bench never dropped bias-good alone.
+     - minor
+     - The whole-circuit run with vddd first and a 1 ms vdd ramp is a make target. bias-good and the clamp release come at vdd = 2.54 V at tt and the oscillator starts 0.42 us later, but the conveyors kick v1 and v2 by up to 0.9 V while the clamps hold (open). The logic bench drops bias-good alone in mid-search and after done.
+     - ``make supply_order`` (recorded in ``doc/crossings.rst``), ``tests/test_logic.py``
+   * - 31
+     - ``mid`` rippled 12 to 41 mV at the corners against 2 mV.
+     - minor
+     - Not fixed. The DC currents of each branch into ``mid`` were measured, the 4 MHz ones were not. The ``conveyor`` bench reads an X→Z current gain of 0.982 to 0.985 at ``mid``, so about 1.5 % of each X current is left in ``mid``, which would account for the ripple. Output tails twice as long reach 0.992 in a sweep of one conveyor but lose the swing at slow.
+     - own rows ``mid_ripple`` and ``conveyor_gain_xz``
