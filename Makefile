@@ -69,9 +69,13 @@ supply_order: netlist logic venv
 	@mkdir -p build/supply_order
 	signoff sim $(CROSSINGS) supply_order --corner $(CORNER) --out build/supply_order/$(CORNER)
 
-# calibration logic for d_cosim
+# calibration logic for d_cosim, compiled by the Icarus installed beside ngspice, whose vvp
+# runtime d_cosim loads; another Icarus earlier on PATH writes a file that runtime refuses
+NGSPICE_BIN := $(dir $(shell command -v ngspice))
+IVERILOG := $(or $(wildcard $(NGSPICE_BIN)iverilog),iverilog)
+
 logic: build/logic/quadosc_cal.vvp
 
 build/logic/quadosc_cal.vvp: rtl/quadosc_cal.sv tb/quadosc_cal_cosim.sv
 	@mkdir -p build/logic
-	iverilog -g2012 -s quadosc_cal_cosim -o $@ $^
+	$(IVERILOG) -g2012 -s quadosc_cal_cosim -o $@ $^

@@ -22,12 +22,19 @@ reference, so a soft compression in one conveyor, not clipping, holds the amplit
                            | v2, xa                    ^ code[4:0] (lvlup)
                            v                           |
   ibias --> peakdet (full wave) --> strongarm --> lvldn --> quadosc_cal (1.2 V logic)
-                                  vref 200 mV --^        clk, rst_n, en --^   --> code, done
+                  vref 200 mV --^   ^ strobe (lvlup)       clk, rst_n, en --^   --> code, done
 ```
 
 Every element of the oscillator returns to `mid`, a passive rppd divider of vdd. The
 calibration logic holds code 0 for 16 clock cycles so that the oscillator starts, then tries
-bits 4 to 0 for 32 cycles each, and raises done 178 cycles after reset release.
+bits 4 to 0 for 32 cycles each, and raises done 178 cycles after reset release. It strobes the
+comparator only in the 8 deciding cycles of each trial.
+
+The conveyors' input stages have a split tail and an rppd between the sources of each pair,
+so they stay linear over the code-0 swing and their transconductance follows the oscillator's
+own resistors. cc_a compresses through two floating pairs, the second twice the first and
+driven with half the swing, whose linear terms cancel by device ratio, and both pairs are
+referred to the mean of v2. The threshold code then moves by about 2 codes over the corners.
 
 ## Results
 
@@ -89,7 +96,8 @@ run took more than 45 min before its start was moved, and it runs past its time 
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply |
 | vddd | supply | 1.08 to 1.32 V | supply of the calibration logic and the level shifters' low side |
-| rst_n, en, clk | in | vddd | 1 MHz clock, en high before reset release |
+| rst_n, en, clk | in | vddd | 1 MHz clock to the logic, en high before reset release |
+| strobe | logic to analog top | vddd | gated clock, a whole clk pulse in each of the 8 deciding cycles of a trial and low otherwise; clocks the comparator through its level shifter |
 | ibias | in | about 1 V | 10 uA sunk by the detector |
 | vref | in | 200 mV | amplitude reference, one sampling capacitor load |
 | v1, v2 | out | `mid` ± 0.3 V | up to 0.1 pF each, no DC load |
@@ -100,7 +108,8 @@ run took more than 45 min before its start was moved, and it runs past its time 
 
 The project needs, on PATH: `signoff` (the sign-off tool, installed apart from this project),
 ngspice with d_cosim, xschem, Icarus Verilog, and the IHP SG13G2 PDK under `PDK_ROOT`
-(default `/opt/pdk`). Python 3 needs the packages in `requirements.txt`.
+(default `/opt/pdk`). The Makefile installs the Python packages of `requirements.txt` into a
+virtual environment under `build/` by itself.
 
 Run the calibration at tt and plot v1 and v2 to `build/cal_tt.png`:
 
@@ -110,7 +119,9 @@ Run the tests of the measurement code and the logic:
 
     make test
 
-`make sim BENCH=startup CORNER=slow` runs any bench at any corner, and `make signoff` runs
+`make sim BENCH=startup CORNER=slow` runs any bench at any corner. `make crossings` runs each
+block's shortest bench at the four crossing corners, and `make supply_order` the whole circuit
+with vddd up first and a 1 ms vdd ramp (see `doc/crossings.rst`). `make signoff` runs
 `signoff run signoff/quadosc.toml`, which `.ci/run` calls on every configuration in
 `signoff/` after a build from source. Only a last line of SIGNOFF PASS from `signoff` is a
 sign-off. Until every row is met, the open items stand in `signoff/pending`, which CI prints,
@@ -120,11 +131,12 @@ and the verdict is SIGNOFF OPEN.
 
 | Path | Content |
 |---|---|
-| `cells/*.cir`, `cells/*.sch` | leaf cells: device lists, and the xschem schematics that `tools/schgen.py` types out from them |
-| `cells/oscillator.sp`, `cells/quadosc.sp` | hand-written upper levels |
+| `cells/*.sch`, `cells/*.sym` | leaf cells, drawn in xschem, each its cell's only source; a symbol beside a schematic sets its port order |
+| `cells/oscillator.sp`, `cells/oscillator_network.sp`, `cells/quadosc.sp` | hand-written upper levels; the network holds everything of the oscillator around its conveyors, and the `stab` bench uses it too |
 | `rtl/quadosc_cal.sv` | calibration logic |
 | `tb/` | logic testbench, and the wrapper that d_cosim runs in the `cal` bench |
 | `benches/` | ngspice decks, one a bench |
-| `quadosc/` | measurement of frequency, amplitude, THD, quadrature and envelope growth |
+| `quadosc/` | measurement of frequency, amplitude, THD, quadrature, envelope growth, phase margin and conveyor sweeps |
+| `crossings/`, `tools/crossings.py` | the crossing corners outside CI, and the table that `make crossings` writes |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the design review and the crossings |
