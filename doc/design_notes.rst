@@ -284,3 +284,12 @@ clamps still hold, because the clamp switches' gates sit on a partial supply. Th
 only at bias-good (vdd = 2.54 V at tt), after the kick has decayed, and the oscillator started
 0.42 us later. Gating the conveyors' bias by bias-good or stronger clamps would remove the kick,
 and neither is done yet.
+
+Two Icarus versions on the machine
+----------------------------------
+
+With the distribution's Python put first on PATH, the distribution's Icarus 12 came first as
+well, and the ``cal`` bench stopped at once: the vvp runtime that d_cosim loads is that of the
+Icarus 13 installed beside ngspice, and it refuses a file compiled by version 12. The Makefile
+now compiles the logic for d_cosim with the ``iverilog`` in ngspice's own folder. The logic's
+own testbench still runs with whichever ``iverilog`` and ``vvp`` come first, as a pair.
