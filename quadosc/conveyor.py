@@ -1,12 +1,10 @@
 """Gains over the swing and X resistance of the conveyors from the static sweeps of their deck."""
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from quadosc import measure
-from quadosc.post import read_columns
+from quadosc.post import read_columns, report
 
 SWING = 0.45
 # x resistance is the slope of a line through the points within this current of zero
@@ -78,15 +76,7 @@ def conveyor(folder):
 
 
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = conveyor(folder)
-    except (measure.MeasureError, OSError, ValueError) as error:
-        print(f"conveyor: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("conveyor", conveyor)
 
 
 if __name__ == "__main__":

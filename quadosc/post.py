@@ -83,19 +83,24 @@ def calibration(folder):
     }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] != "cal":
-        print("usage: python3 -m quadosc.post cal", file=sys.stderr)
-        return 2
+def report(label, figures_of):
+    """Print the figures that figures_of reads from the run folder, or fail with the reason."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = calibration(folder)
+        figures = figures_of(folder)
     except (measure.MeasureError, OSError, ValueError) as error:
-        print(f"post: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] != "cal":
+        print("usage: python3 -m quadosc.post cal", file=sys.stderr)
+        return 2
+    return report("post", calibration)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,10 @@
 """Phase margins of the conveyors' follower loops from the loop gains that the stab deck wrote."""
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from quadosc import measure
-from quadosc.post import read_columns
+from quadosc.post import read_columns, report
 
 LOOPS = ["a", "b", "c"]
 CODES = [0, 31]
@@ -72,15 +70,7 @@ def stability(folder):
 
 
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = stability(folder)
-    except (measure.MeasureError, OSError, ValueError) as error:
-        print(f"stability: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("stability", stability)
 
 
 if __name__ == "__main__":
