@@ -61,7 +61,7 @@ crossings: netlist logic venv
 	@mkdir -p build/crossings
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings/sim \
 	  >build/crossings/sim.log 2>&1; status=$$?; cat build/crossings/sim.log; \
-	python3 -m tools.crossings build/crossings/sim.log >build/crossings/table.rst && \
+	python3 -m tools.crossings build/crossings/sim.log build/crossings/sim/spec >build/crossings/table.rst && \
 	echo "table in build/crossings/table.rst, revision $$(git rev-parse --short HEAD)"; exit $$status
 
 # whole circuit with vddd up first and vdd ramped over 1 ms

@@ -40,3 +40,22 @@ def test_garbled_figure_fails():
 def test_empty_log_fails():
     with pytest.raises(ValueError):
         crossings.parse("Not a sign-off.\n")
+
+
+def test_shortened_figures_are_read_from_the_run_folder(tmp_path):
+    run = tmp_path / "conveyor" / "cold_high"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("gain_yx = 0.9985\nnoise line\n")
+    (run / "post.log").write_text("rx_ohm = 5.26\ngain_xz_err_pct = 1.2187\n")
+    runs, _ = crossings.parse("conveyor cold_high: gain_xz_err_pct=1.2187 and 2 more\n", tmp_path)
+    assert runs[("conveyor", "cold_high")] == {"gain_xz_err_pct": "1.2187", "gain_yx": "0.9985", "rx_ohm": "5.26"}
+
+
+def test_shortened_figures_without_a_folder_fail():
+    with pytest.raises(ValueError):
+        crossings.parse("conveyor cold_high: gain_xz_err_pct=1.2187 and 2 more\n")
+
+
+def test_shortened_figures_with_an_empty_folder_fail(tmp_path):
+    with pytest.raises(ValueError):
+        crossings.parse("conveyor cold_high: gain_xz_err_pct=1.2187 and 2 more\n", tmp_path)

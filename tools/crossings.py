@@ -6,9 +6,13 @@ from pathlib import Path
 RUN = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW = re.compile(r"^row (\w+), (.*)$")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
+MORE = re.compile(r"^(\w+=\S+) and \d+ more$")
+PRINTED = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
-def parse(text):
+def parse(text, folder=None):
+    """Runs and rows of a `signoff sim` log. Where the log shortens a run's figures to
+    "and N more", they are read in full from that run's own logs under folder."""
     runs = {}
     rows = []
     for line in text.splitlines():
@@ -25,15 +29,34 @@ def parse(text):
             runs[(bench, corner)] = rest
             continue
         figures = {}
-        for item in rest.split(", "):
+        items = rest.split(", ")
+        shortened = MORE.match(items[-1])
+        if shortened:
+            items[-1] = shortened.group(1)
+        for item in items:
             pair = FIGURE.match(item)
             if not pair:
                 raise ValueError(f"{bench} {corner}: unreadable figure {item!r}")
             figures[pair.group(1)] = pair.group(2)
+        if shortened:
+            figures.update(printed_figures(folder, bench, corner))
         runs[(bench, corner)] = figures
     if not runs:
         raise ValueError("no run lines found")
     return runs, rows
+
+
+def printed_figures(folder, bench, corner):
+    if folder is None:
+        raise ValueError(f"{bench} {corner}: the log shortens the figures and no run folder is given")
+    figures = {}
+    for log in ("run.log", "post.log"):
+        path = Path(folder) / bench / corner / log
+        if path.exists():
+            figures.update(PRINTED.findall(path.read_text()))
+    if not figures:
+        raise ValueError(f"{bench} {corner}: no figures in {Path(folder) / bench / corner}")
+    return figures
 
 
 def stop_reason(message):
@@ -77,9 +100,9 @@ def render(runs, rows):
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: python3 -m tools.crossings SIM_LOG")
-    runs, rows = parse(Path(sys.argv[1]).read_text())
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: python3 -m tools.crossings SIM_LOG [RUN_FOLDER]")
+    runs, rows = parse(Path(sys.argv[1]).read_text(), sys.argv[2] if len(sys.argv) == 3 else None)
     sys.stdout.write(render(runs, rows))
 
 
