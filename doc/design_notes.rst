@@ -175,11 +175,11 @@ has risen.
 Mismatch and the offset of v2
 -----------------------------
 
-Under MOS mismatch alone at slow, one seed read its threshold 5 codes below the nominal, and
-the first five seeds of an ``mc`` run averaged 4 codes below it. That seed left v2 66 mV below
+In the oscillator-alone deck with MOS mismatch alone at slow, one seed read its threshold 5 codes
+below the nominal, and the first five seeds of an ``mc`` run averaged 4 codes below it. That seed left v2 66 mV below
 mid at DC, because the conveyors' offsets set v2's DC through the integrating loop, and the
 compressor's conductance rises with the square of any DC across it. Holding the compressor's
-input 20 or 40 mV off in the nominal deck moved the threshold by 0.4 and 1.4 codes. AC coupling
+input 20 or 40 mV off in that deck without mismatch moved the threshold by 0.4 and 1.4 codes. AC coupling
 the compressor's input (2 pF and 100 kOhm) removed the shift but let the swing at code 0 run
 away to 1 V after a few microseconds. Both pairs are now referred to zlp, the mean of z through
 100 kOhm and 5 pF, and the seed reads within 1.1 codes of the nominal.
@@ -197,9 +197,23 @@ Runaway at code 0
 The compressor's net current saturates once both pairs steer, so its conductance peaks near
 0.5 V and falls beyond. With the threshold at fast above about 16 codes, the swing at code 0
 ran past that peak to about 1 V (1.55 pF beside R1). A compressor whose second pair is three
-times the first did not move the limit. The lead capacitor beside R1 is now 2.3 pF, which puts
-the threshold near 12.6 at slow, 15 at tt and 16 at fast (``mc`` bench without mismatch) and the
-code-0 swing at 257, 370 and 490 mV.
+times the first did not move the limit. The lead capacitors were set so that the threshold stays
+near 12 at slow, 14 at tt and 14.4 at fast (``mc`` bench without mismatch), with the code-0
+swing at 292, 378 and 482 mV. At the crossings ff, 85 C, 3.0 V and ss, −40 C with bcs passives
+the threshold is higher still, and the swing ran away to 986 and 846 mV (``make crossings``),
+which stays open.
+
+Quadrature after the lead caps moved
+------------------------------------
+
+With 2.3 pF beside R1 and 1.8 pF beside R3, the first whole ``signoff run`` on the new
+conveyors read a quadrature error of −4.96 degrees at tt (limit 5) and −5.3 at fast, and a
+frequency error of −3.7 % at tt. The phase of v1 against v2 is set by the path from v2 to v1
+alone (cc_a, R1 and its lead, cc_b into the integrating C1), so the lead beside R3 does not move
+it. In a deck of the oscillator alone, not kept, 0.9, 1.8 and 2.7 pF beside R3 all gave
+−85.5 degrees. The lead beside R1 is now 4 pF, which cancels the lags of cc_a and cc_b, and the
+one beside R3 0.3 pF, which keeps the threshold where it was. The CI run reads 0.80 degrees at
+tt, 0.0 at slow and 1.13 at fast, and a frequency error of −2.6 to −4.1 %.
 
 R4 ladder steps that depended on the switch
 -------------------------------------------

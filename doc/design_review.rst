@@ -156,12 +156,12 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
    * - 21
      - The threshold code moved about 11 codes across the corners (8.7 at slow, 15 at tt, 20 at fast), because the compressor's linear term (1/rc less gm/2) did not track, and the followers' lag is a time while the period follows the passives.
      - serious
-     - A compressor of two floating pairs whose linear terms cancel by device ratio (a fixed 4.4 to 4.8 % of 1/R2 over the corners), and degenerated input stages whose transconductance follows the rppd. The ``mc`` bench without mismatch reads 12.6 at slow, 15.0 at tt and 16.0 at fast.
+     - A compressor of two floating pairs whose linear terms cancel by device ratio (a fixed 4.4 to 4.8 % of 1/R2 over the corners), and degenerated input stages whose transconductance follows the rppd. The ``mc`` bench without mismatch reads 12.1 at slow, 14.0 at tt and 14.4 at fast.
      - own row ``threshold_code`` at tt, slow and fast
    * - 22
      - Seed 13 at slow read its threshold at 0.57 and did not start. The compressor's linear term was a difference of two large conductances set by three mirrors.
      - serious
-     - The cancellation is now a device ratio. Under mismatch the DC offset of v2 raised the compressor's conductance with its square (a seed 66 mV off lost 5 codes), so both pairs are referred to the mean of z. The offsets of the degenerated input stages (small split tails) still leave a spread of about ±3 codes and kick v2 by 20 mV at a code step, so two of the first 13 seeds cannot be read.
+     - The cancellation is now a device ratio. Under mismatch the DC offset of v2 raised the compressor's conductance with its square (a seed 66 mV off lost 5 codes), so both pairs are referred to the mean of z. The offsets of the degenerated input stages (small split tails) still leave a spread of about ±3 codes and kick v2 by 20 mV at a code step, so 2 of the 20 seeds cannot be read and the others read 6.4 to 14.6.
      - locked rows ``mismatch_start``, ``mismatch_margin``; own row ``threshold_code_seeds``
    * - 23
      - A seed with its threshold at 3 starts at 141 mV and reads a margin of 3 LSB, yet no code reaches 200 mV.
@@ -176,7 +176,7 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
    * - 25
      - The ``stab`` and ``conveyor`` benches fed ideal bias currents and a 260 Ohm ``mid``, held R4 at code 0, left the detector off and kept a drifted copy of the passives.
      - serious
-     - One ``oscillator_network`` subcircuit serves the oscillator and the ``stab`` bench, with the real ``bias``, ``midgen`` and ``peakdet`` in place, at codes 0 and 31. cc_a read 52.4 degrees at code 31, and its Miller capacitor is now 110 fF.
+     - One ``oscillator_network`` subcircuit serves the oscillator and the ``stab`` bench, with the real ``bias``, ``midgen`` and ``peakdet`` in place, at codes 0 and 31. cc_a read 52.4 degrees at code 31, and its Miller capacitor is now 110 fF (62 degrees at every corner).
      - locked rows ``phase_margin_a/b/c``
    * - 26
      - At the crossings, ``lvlup`` rose to 3 V while vddd was absent (ff, 85 C, 3.0 V), the ladder was not monotonic at ss, −40 C, 3.6 V, and ``peakdet`` stopped on timestep too small.

@@ -40,53 +40,60 @@ referred to the mean of v2. The threshold code then moves by about 2 codes over 
 
 Cells are netlisted by xschem and simulated with the kit's models, junction areas and
 estimated wire loads. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, −40 C, wcs passives) and
-fast (ff, 3.6 V, 85 C, bcs passives). No layout is drawn yet, so the rows that the
-specification sets on the extracted core are shown on the schematic.
+fast (ff, 3.6 V, 85 C, bcs passives). No layout is drawn yet, so every figure below is of the
+schematic, including the rows that the specification sets on the extracted core.
 
-The figures below come from the `signoff run signoff/quadosc.toml` that `.ci/run` made on a
-clean clone of this revision, with the schematic netlists (no extracted layout yet). Its
-verdict is SIGNOFF OPEN. The whole CI run took 30 min of wall time and 149 min of CPU on 8
-cores.
+The figures come from the `signoff run signoff/quadosc.toml` that `.ci/run` made on a clean
+clone of revision e8ab823, with the distribution's Python first on PATH and an empty HOME. Its
+verdict is SIGNOFF OPEN, and the open items are listed in `signoff/pending`. The whole CI run
+took 26 min of wall time and 126 min of CPU on 8 cores.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| function_tt | cal.quad_err_deg | at most 5 deg | 0.44 | | |
-| function | cal.done_us | at most 200 us | 178.0 | time-out | 178.0 |
-| supply_current | startup.idd_ma | at most 2.5 mA | 1.49 | | |
-| frequency | cal.freq_err_pct | within 6 % | 0.69 (−0.69 signed) | time-out | 0.60 (−0.60) |
-| startup | startup.t90_us | at most 15 us | 3.97 | 4.23 | 2.24 |
-| amplitude | cal.amp_mv | 180 to 300 mV | 204 | time-out | 210 |
-| thd | cal.thd_dbc | at most −35 dBc | −55.0 | time-out | −57.3 |
-| mismatch_start | mc.starts | every seed | | 19 of 20 | |
-| mismatch_margin | mc.margin_lsb | at least 2 LSB | | 0.57 (seed 13) | |
-| phase_margin_a | stab.pm_a_deg | at least 55 deg | 64.5 | 62.7 | 64.9 |
-| phase_margin_b | stab.pm_b_deg | at least 55 deg | 67.8 | 69.8 | 66.7 |
-| phase_margin_c | stab.pm_c_deg | at least 55 deg | 71.4 | 71.0 | 72.4 |
+| function_tt | cal.quad_err_deg | at most 5 deg | 0.80 | | |
+| function | cal.done_us | at most 200 us | 178.0 | 178.0 | 178.0 |
+| supply_current | startup.idd_ma | at most 2.5 mA | 2.37 | | |
+| frequency | cal.freq_err_pct | within 6 % | 2.88 (−2.88 signed) | 4.13 (−4.13) | 2.57 (−2.57) |
+| startup | startup.t90_us | at most 15 us | 2.74 | 3.20 | 2.32 |
+| amplitude | cal.amp_mv | 180 to 300 mV | 212 | 212 | 199 |
+| thd | cal.thd_dbc | at most −35 dBc | −51.0 | −47.8 | −54.3 |
+| mismatch_start | mc.starts | every seed | | 20 of 20 | |
+| mismatch_margin | mc.margin_lsb | at least 2 LSB | | 2 of 20 seeds unreadable, the others 6.4 or more | |
+| phase_margin_a | stab.pm_a_deg | at least 55 deg | 62.2 | 62.4 | 62.2 |
+| phase_margin_b | stab.pm_b_deg | at least 55 deg | 64.3 | 64.7 | 63.7 |
+| phase_margin_c | stab.pm_c_deg | at least 55 deg | 73.9 | 74.7 | 73.2 |
 | bias_startup | bias.start_us | at most 5 us | 0.036 | 0.039 | 0.032 |
 | model rows, logic rows, flow rows | | | not built | | |
-| thd_stretch | cal.thd_dbc | at most −45 dBc | −55.0 | | |
-| startup_stretch | startup.t90_us | at most 8 us | 3.97 | | |
+| thd_stretch | cal.thd_dbc | at most −45 dBc | −51.0 | | |
+| startup_stretch | startup.t90_us | at most 8 us | 2.74 | | |
+| threshold_code (own) | mc.th_code | 10 to 26 | 14.0 | 12.1 | 14.4 |
+| threshold_code_seeds (own) | mc.th_code | 10 to 26 | | 6.4 to 14.6, 2 unreadable | |
+| calibrated_margin (own) | mc.cal_margin_lsb | at least 2 LSB | | −0.78 at the least, 2 unreadable | |
 | peakdet_threshold (own) | peakdet.thr_err_mv | within ±10 mV | −0.75 | solver stop | solver stop |
+| peakreal_threshold (own) | peakreal.thr_err_mv | within ±10 mV | −0.28 | 4.43 | −7.19 |
 | r4dac_monotonic (own) | r4dac.monotonic | 1 | 1 | 1 | 1 |
-| r4dac_dnl (own) | r4dac.dnl_max_lsb | at most 0.5 LSB | 0.48 | 1.05 | 0.33 |
-| mid_ripple (own) | startup.mid_ripple_mv | at most 2 mV | 23.6 | 12.1 | 40.6 |
-| bias_good_supply (own) | bias.bgood_vdd_v | 2.4 to 2.9 V | 2.58 | 2.49 | 2.75 |
+| r4dac_dnl (own) | r4dac.dnl_max_lsb | at most 0.5 LSB | 0.025 | 0.057 | 0.011 |
+| conveyor_gain_yx (own) | conveyor.gain_yx | 0.99 to 1 | 0.998 | 0.998 | 0.998 |
+| conveyor_gain_yx_swing (own) | conveyor.gain_yx_err_pct | at most 1 % | 0.83 | 8.83 | 0.40 |
+| conveyor_gain_xz (own) | conveyor.gain_xz | 0.99 to 1 | 0.985 | 0.982 | 0.985 |
+| conveyor_rx (own) | conveyor.rx_ohm | at most 20 Ohm | 5.0 | 5.3 | 4.8 |
+| mid_ripple (own) | startup.mid_ripple_mv | at most 2 mV | 14.8 | 13.8 | 19.2 |
+| mid_offset (own) | startup.mid_offset_mv | at most 20 mV | 43 | 123 | 38 |
+| bias_good_supply (own) | bias.bgood_vdd_v | 2.4 to 2.9 V | 2.72 | 2.61 | 2.88 |
 | level_shift_off (own) | lvlshift.off_max_v | at most 0.3 V | 0.0 | 0.0 | 0.0 |
 
-The calibration ends at code 10 at tt and at code 16 at fast, and the swing at code 0 is
-483 mV at tt (`startup.amp_init_mv`). The mismatch run at slow counts a seed as started when v2
-reaches 100 mV within 6 us of enable, and reads the threshold code from the growth rates at
-codes 24 and 8 while v2 is below 20 mV, each after a decay at code 31. It reads threshold
-codes from 4.5 to 14.2 for 19 seeds. Seed 13 reads 0.57 and
-starts too slowly, so both mismatch rows are open. A solver stop is an ngspice "timestep too
-small" at a comparator clock edge (see the design notes).
+The calibration ends at code 8 at tt, 4 at slow and 11 at fast. Without mismatch the `mc`
+bench reads the threshold code at 14.0, 12.1 and 14.4 and the swing at code 0 at 378, 292 and
+482 mV. Over the 20 seeds at slow, 18 read a threshold code of 6.4 to 14.6. In two seeds the
+conveyors' offsets leave v2 tens of millivolts off `mid`, and the step to a trial code then
+kicks v2 past the 20 mV window of the growth fit, so their threshold cannot be read. The runs at the
+crossings of the specification's ranges are recorded in `doc/crossings.rst`, failures too.
 
-CPU time of one run at tt on this machine, by `/usr/bin/time` around
-`signoff sim ... --corner tt` (around ngspice on the generated deck for `startup`): `cal`
-18 min, `startup` 3.1 min, `peakdet` 42 s, `conveyor` 7 s, `bias` 3.6 s, `lvlshift` 3.2 s,
-`stab` 1.9 s and `r4dac` 1.0 s. One `mc` seed takes about 4 min at slow. At slow the `cal`
-run took more than 45 min before its start was moved, and it runs past its time limit of
-30 min, which is an open item. `.ci/run` prints its own wall and CPU time at the end.
+The wall time of each run in that CI run, one thread each, taken from its files' times: `cal`
+11.5, 25.8 and 11.2 min at tt, slow and fast, `peakreal` 3.7, 6.5 and 3.2 min, `startup` 2.0,
+4.7 and 2.3 min, `mc` 1.1, 2.7 and 1.1 min without mismatch and about 2.5 min for each seed at
+slow, `peakdet` under 1 min, and `conveyor`, `stab`, `bias`, `r4dac` and `lvlshift` under
+30 s each. The `cal` run at slow is over the 20 min that a corner may take, which is open.
 
 ![v1, v2 and done through a calibration at tt](doc/plots/cal_tt.png)
 
