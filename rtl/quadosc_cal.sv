@@ -53,6 +53,7 @@ module quadosc_cal (
   wire        decided = hit | cmp;
 
   logic [4:0] code_next;
+  wire  [7:0] cycle_next = !ready ? 8'd0 : done ? cycle : cycle + 8'd1;
 
   always_comb begin
     if (!searching || phase < RESTORE_CYCLES) code_next = 5'd0;
@@ -67,13 +68,13 @@ module quadosc_cal (
       done   <= 1'b0;
       code   <= 5'd0;
     end else if (!ready) begin
-      cycle  <= 8'd0;
+      cycle  <= cycle_next;
       result <= 5'd0;
       hit    <= 1'b0;
       done   <= 1'b0;
       code   <= 5'd0;
     end else if (!done) begin
-      cycle <= cycle + 8'd1;
+      cycle <= cycle_next;
       code  <= code_next;
 
       if (deciding) hit <= decided;
@@ -93,7 +94,6 @@ module quadosc_cal (
 
   // comparator strobe
   wire       ready_next = en_sync[0] & bgood_sync[0];
-  wire [7:0] cycle_next = !ready ? 8'd0 : done ? cycle : cycle + 8'd1;
   logic      strobe_enable;
 
   // latch-based clock gate: the enable settles while clk is low, so the strobe
