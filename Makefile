@@ -14,9 +14,9 @@ VENV := build/venv
 PYTHON_READY := $(VENV)/ready
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist logic venv sim cal test signoff clean crossings supply_order
+.PHONY: all netlist logic venv layout layout_png sim cal test signoff clean crossings supply_order
 
-all: netlist logic
+all: netlist logic layout
 
 netlist: $(NETLISTS)
 
@@ -25,6 +25,26 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit $* in $@"; exit 1; }
+
+# the conveyor core, drawn by one Magic script; Magic leaves EXTBlock out of
+# rppd, so it is added to each GDS afterwards
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_CELLS := iccii
+
+layout: build/layout/ready
+
+build/layout/ready: layout/conveyor.tcl tools/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/conveyor.tcl </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+	  test -s build/layout/$$cell.gds || { cat build/layout/magic.log; echo "no GDS for $$cell"; exit 1; }; \
+	  $(KLAYOUT_PYTHON) tools/extblock.py build/layout/$$cell.gds || exit 1; \
+	done
+	touch $@
+
+layout_png: layout
+	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) tools/plot_layout.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
 venv: $(PYTHON_READY)
 

@@ -60,7 +60,6 @@ T {z side} 2670 -205 0 1 0.2 0.2 {}
 T {CC 70 fF miller cap,
 follower crossover
 near 120 MHz} 2150 -110 0 0 0.2 0.2 {}
-T {estimated wire loads on the kit's cparasitic} 2150 120 0 0 0.25 0.25 {}
 N -120 -640 2880 -640 {lab=vdd}
 N -120 80 2880 80 {lab=vss}
 N 140 -590 140 -640 {lab=vdd}
@@ -70,24 +69,19 @@ N 220 -560 260 -560 {lab=ib}
 N 140 -530 140 -490 {lab=ib}
 N 140 -490 220 -490 {lab=ib}
 N 220 -490 220 -560 {lab=ib}
-N -60 -490 100 -490 {lab=ib}
-N 100 -490 140 -490 {lab=ib}
-N 300 -530 300 -380 {lab=nr}
-N 300 -380 300 -60 {lab=nr}
+N -60 -490 140 -490 {lab=ib}
+N 300 -530 300 -60 {lab=nr}
 N 300 -60 300 -30 {lab=nr}
 N 260 0 220 0 {lab=nr}
 N 220 0 220 -60 {lab=nr}
 N 220 -60 300 -60 {lab=nr}
 N 220 0 180 0 {lab=nr}
-N 300 -380 340 -380 {lab=nr}
 N 300 30 300 80 {lab=vss}
-N -60 -200 0 -200 {lab=ref}
 N 620 -380 580 -380 {lab=y}
 N 580 -380 580 -280 {lab=y}
 N 580 -280 580 -180 {lab=y}
 N 580 -180 620 -180 {lab=y}
-N 520 -280 550 -280 {lab=y}
-N 550 -280 580 -280 {lab=y}
+N 520 -280 580 -280 {lab=y}
 N 660 -590 660 -640 {lab=vdd}
 N 660 -530 660 -490 {lab=spay}
 N 660 -490 660 -410 {lab=spay}
@@ -96,14 +90,10 @@ N 660 -210 660 -240 {lab=vdd}
 N 660 -150 660 -130 {lab=snay}
 N 660 -130 660 -30 {lab=snay}
 N 660 30 660 80 {lab=vss}
-N 660 -490 780 -490 {lab=spay}
-N 780 -490 860 -490 {lab=spay}
-N 920 -490 1000 -490 {lab=spby}
-N 1000 -490 1120 -490 {lab=spby}
-N 660 -130 780 -130 {lab=snay}
-N 780 -130 860 -130 {lab=snay}
-N 920 -130 1000 -130 {lab=snby}
-N 1000 -130 1120 -130 {lab=snby}
+N 660 -490 860 -490 {lab=spay}
+N 920 -490 1120 -490 {lab=spby}
+N 660 -130 860 -130 {lab=snay}
+N 920 -130 1120 -130 {lab=snby}
 N 1120 -590 1120 -640 {lab=vdd}
 N 1120 -530 1120 -490 {lab=spby}
 N 1120 -490 1120 -410 {lab=spby}
@@ -112,8 +102,7 @@ N 1120 -280 1120 -210 {lab=q}
 N 1120 -150 1120 -130 {lab=snby}
 N 1120 -130 1120 -30 {lab=snby}
 N 1120 30 1120 80 {lab=vss}
-N 1120 -280 1290 -280 {lab=q}
-N 1290 -280 1460 -280 {lab=q}
+N 1120 -280 1460 -280 {lab=q}
 N 1460 -590 1460 -640 {lab=vdd}
 N 1460 -530 1460 -490 {lab=spbx}
 N 1460 -490 1460 -410 {lab=spbx}
@@ -122,14 +111,10 @@ N 1460 -280 1460 -210 {lab=q}
 N 1460 -150 1460 -130 {lab=snbx}
 N 1460 -130 1460 -30 {lab=snbx}
 N 1460 30 1460 80 {lab=vss}
-N 1460 -490 1580 -490 {lab=spbx}
-N 1580 -490 1660 -490 {lab=spbx}
-N 1720 -490 1800 -490 {lab=spax}
-N 1800 -490 1920 -490 {lab=spax}
-N 1460 -130 1580 -130 {lab=snbx}
-N 1580 -130 1660 -130 {lab=snbx}
-N 1720 -130 1800 -130 {lab=snax}
-N 1800 -130 1920 -130 {lab=snax}
+N 1460 -490 1660 -490 {lab=spbx}
+N 1720 -490 1920 -490 {lab=spax}
+N 1460 -130 1660 -130 {lab=snbx}
+N 1720 -130 1920 -130 {lab=snax}
 N 1920 -590 1920 -640 {lab=vdd}
 N 1920 -530 1920 -490 {lab=spax}
 N 1920 -490 1920 -410 {lab=spax}
@@ -142,8 +127,7 @@ N 1960 -380 2000 -380 {lab=xs}
 N 2000 -380 2000 -240 {lab=xs}
 N 2000 -240 2000 -180 {lab=xs}
 N 2000 -180 1960 -180 {lab=xs}
-N 2000 -240 2030 -240 {lab=xs}
-N 2030 -240 2060 -240 {lab=xs}
+N 2000 -240 2060 -240 {lab=xs}
 N 1460 -280 2180 -280 {lab=q}
 N 2180 -380 2180 -280 {lab=q}
 N 2180 -280 2180 -180 {lab=q}
@@ -155,23 +139,19 @@ N 2320 -350 2320 -280 {lab=x}
 N 2320 -280 2320 -210 {lab=x}
 N 2320 -410 2320 -490 {lab=spo}
 N 2320 -490 2520 -490 {lab=spo}
-N 2520 -490 2630 -490 {lab=spo}
-N 2630 -490 2740 -490 {lab=spo}
+N 2520 -490 2740 -490 {lab=spo}
 N 2740 -490 2740 -410 {lab=spo}
 N 2520 -590 2520 -640 {lab=vdd}
 N 2520 -530 2520 -490 {lab=spo}
 N 2320 -150 2320 -130 {lab=sno}
 N 2320 -130 2520 -130 {lab=sno}
-N 2520 -130 2630 -130 {lab=sno}
-N 2630 -130 2740 -130 {lab=sno}
+N 2520 -130 2740 -130 {lab=sno}
 N 2740 -130 2740 -150 {lab=sno}
 N 2520 -30 2520 -130 {lab=sno}
 N 2520 30 2520 80 {lab=vss}
 N 2740 -350 2740 -210 {lab=z}
-N 2740 -210 2900 -210 {lab=z}
-N 2900 -210 2960 -210 {lab=z}
-N 2320 -280 2440 -280 {lab=x}
-N 2440 -280 2960 -280 {lab=x}
+N 2740 -210 2960 -210 {lab=z}
+N 2320 -280 2960 -280 {lab=x}
 C {iopin.sym} -120 -640 2 0 {name=p1 lab=vdd}
 C {iopin.sym} -120 80 2 0 {name=p2 lab=vss}
 C {ipin.sym} 520 -280 0 0 {name=p3 lab=y}
@@ -210,24 +190,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2760 -180 0 1 {name=M14 model=sg13_hv_nmos spicep
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -380 0 0 {name=M15 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -380 0 1 {name=M16 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2250 -280 1 0 {name=CC model=cap_cmim spiceprefix=X w=8u l=8u m=1}
-C {sg13g2_pr/cap_cpara.sym} 100 -460 0 0 {name=CW_ib model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 340 -350 0 0 {name=CW_nr model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1290 -250 0 0 {name=CW_q model=cparasitic C=4.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 0 -170 0 0 {name=CW_ref model=cparasitic C=4f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1800 -100 0 0 {name=CW_snax model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 780 -100 0 0 {name=CW_snay model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1580 -100 0 0 {name=CW_snbx model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1000 -100 0 0 {name=CW_snby model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2630 -100 0 0 {name=CW_sno model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1800 -460 0 0 {name=CW_spax model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 780 -460 0 0 {name=CW_spay model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1580 -460 0 0 {name=CW_spbx model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1000 -460 0 0 {name=CW_spby model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2630 -460 0 0 {name=CW_spo model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2440 -250 0 0 {name=CW_x model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2030 -210 0 0 {name=CW_xs model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 550 -250 0 0 {name=CW_y model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2900 -180 0 0 {name=CW_z model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 140 -560 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 300 -560 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 300 0 0 1 {name=l3 lab=vss}
@@ -285,21 +247,3 @@ C {lab_wire.sym} 1580 -130 0 0 {name=w8 lab=snbx}
 C {lab_wire.sym} 1800 -130 0 0 {name=w9 lab=snax}
 C {lab_wire.sym} 2630 -490 0 0 {name=w10 lab=spo}
 C {lab_wire.sym} 2630 -130 0 0 {name=w11 lab=sno}
-C {lab_pin.sym} 100 -430 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 340 -320 0 0 {name=l48 lab=vss}
-C {lab_pin.sym} 1290 -220 0 0 {name=l49 lab=vss}
-C {lab_pin.sym} 0 -140 0 0 {name=l50 lab=vss}
-C {lab_pin.sym} 1800 -70 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 780 -70 0 0 {name=l52 lab=vss}
-C {lab_pin.sym} 1580 -70 0 0 {name=l53 lab=vss}
-C {lab_pin.sym} 1000 -70 0 0 {name=l54 lab=vss}
-C {lab_pin.sym} 2630 -70 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 1800 -430 0 0 {name=l56 lab=vss}
-C {lab_pin.sym} 780 -430 0 0 {name=l57 lab=vss}
-C {lab_pin.sym} 1580 -430 0 0 {name=l58 lab=vss}
-C {lab_pin.sym} 1000 -430 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 2630 -430 0 0 {name=l60 lab=vss}
-C {lab_pin.sym} 2440 -220 0 0 {name=l61 lab=vss}
-C {lab_pin.sym} 2030 -180 0 1 {name=l62 lab=vss}
-C {lab_pin.sym} 550 -220 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 2900 -150 0 0 {name=l64 lab=vss}
