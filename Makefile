@@ -30,7 +30,7 @@ build/xschem/%.spice: cells/%.sch
 # rppd, so it is added to each GDS afterwards
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-LAYOUT_CELLS := iccii
+LAYOUT_CELLS := iccii iccii_soft
 
 layout: build/layout/ready
 

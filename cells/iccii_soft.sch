@@ -62,7 +62,6 @@ T {CC 110 fF miller cap, the
 ladder at code 31 loads
 xa least, and 70 fF
 left 52 degrees there} 2150 -110 0 0 0.2 0.2 {}
-T {estimated wire loads on the kit's cparasitic} 2150 120 0 0 0.25 0.25 {}
 T {compressor} 3050 -710 0 0 0.4 0.4 {}
 T {pair n gives -gm/2 and pair p +gm/2, so only device ratios
 set the cancellation and the cube of v(z) remains. both pairs
@@ -102,24 +101,19 @@ N 220 -560 260 -560 {lab=ib}
 N 140 -530 140 -490 {lab=ib}
 N 140 -490 220 -490 {lab=ib}
 N 220 -490 220 -560 {lab=ib}
-N -60 -490 100 -490 {lab=ib}
-N 100 -490 140 -490 {lab=ib}
-N 300 -530 300 -380 {lab=nr}
-N 300 -380 300 -60 {lab=nr}
+N -60 -490 140 -490 {lab=ib}
+N 300 -530 300 -60 {lab=nr}
 N 300 -60 300 -30 {lab=nr}
 N 260 0 220 0 {lab=nr}
 N 220 0 220 -60 {lab=nr}
 N 220 -60 300 -60 {lab=nr}
 N 220 0 180 0 {lab=nr}
-N 300 -380 340 -380 {lab=nr}
 N 300 30 300 80 {lab=vss}
-N -60 -200 0 -200 {lab=ref}
 N 620 -380 580 -380 {lab=y}
 N 580 -380 580 -280 {lab=y}
 N 580 -280 580 -180 {lab=y}
 N 580 -180 620 -180 {lab=y}
-N 520 -280 550 -280 {lab=y}
-N 550 -280 580 -280 {lab=y}
+N 520 -280 580 -280 {lab=y}
 N 660 -590 660 -640 {lab=vdd}
 N 660 -530 660 -490 {lab=spay}
 N 660 -490 660 -410 {lab=spay}
@@ -128,14 +122,10 @@ N 660 -210 660 -240 {lab=vdd}
 N 660 -150 660 -130 {lab=snay}
 N 660 -130 660 -30 {lab=snay}
 N 660 30 660 80 {lab=vss}
-N 660 -490 780 -490 {lab=spay}
-N 780 -490 860 -490 {lab=spay}
-N 920 -490 1000 -490 {lab=spby}
-N 1000 -490 1120 -490 {lab=spby}
-N 660 -130 780 -130 {lab=snay}
-N 780 -130 860 -130 {lab=snay}
-N 920 -130 1000 -130 {lab=snby}
-N 1000 -130 1120 -130 {lab=snby}
+N 660 -490 860 -490 {lab=spay}
+N 920 -490 1120 -490 {lab=spby}
+N 660 -130 860 -130 {lab=snay}
+N 920 -130 1120 -130 {lab=snby}
 N 1120 -590 1120 -640 {lab=vdd}
 N 1120 -530 1120 -490 {lab=spby}
 N 1120 -490 1120 -410 {lab=spby}
@@ -144,8 +134,7 @@ N 1120 -280 1120 -210 {lab=q}
 N 1120 -150 1120 -130 {lab=snby}
 N 1120 -130 1120 -30 {lab=snby}
 N 1120 30 1120 80 {lab=vss}
-N 1120 -280 1290 -280 {lab=q}
-N 1290 -280 1460 -280 {lab=q}
+N 1120 -280 1460 -280 {lab=q}
 N 1460 -590 1460 -640 {lab=vdd}
 N 1460 -530 1460 -490 {lab=spbx}
 N 1460 -490 1460 -410 {lab=spbx}
@@ -154,14 +143,10 @@ N 1460 -280 1460 -210 {lab=q}
 N 1460 -150 1460 -130 {lab=snbx}
 N 1460 -130 1460 -30 {lab=snbx}
 N 1460 30 1460 80 {lab=vss}
-N 1460 -490 1580 -490 {lab=spbx}
-N 1580 -490 1660 -490 {lab=spbx}
-N 1720 -490 1800 -490 {lab=spax}
-N 1800 -490 1920 -490 {lab=spax}
-N 1460 -130 1580 -130 {lab=snbx}
-N 1580 -130 1660 -130 {lab=snbx}
-N 1720 -130 1800 -130 {lab=snax}
-N 1800 -130 1920 -130 {lab=snax}
+N 1460 -490 1660 -490 {lab=spbx}
+N 1720 -490 1920 -490 {lab=spax}
+N 1460 -130 1660 -130 {lab=snbx}
+N 1720 -130 1920 -130 {lab=snax}
 N 1920 -590 1920 -640 {lab=vdd}
 N 1920 -530 1920 -490 {lab=spax}
 N 1920 -490 1920 -410 {lab=spax}
@@ -174,8 +159,7 @@ N 1960 -380 2000 -380 {lab=xs}
 N 2000 -380 2000 -240 {lab=xs}
 N 2000 -240 2000 -180 {lab=xs}
 N 2000 -180 1960 -180 {lab=xs}
-N 2000 -240 2030 -240 {lab=xs}
-N 2030 -240 2060 -240 {lab=xs}
+N 2000 -240 2060 -240 {lab=xs}
 N 1460 -280 2180 -280 {lab=q}
 N 2180 -380 2180 -280 {lab=q}
 N 2180 -280 2180 -180 {lab=q}
@@ -187,27 +171,23 @@ N 2320 -350 2320 -280 {lab=x}
 N 2320 -280 2320 -210 {lab=x}
 N 2320 -410 2320 -490 {lab=spo}
 N 2320 -490 2520 -490 {lab=spo}
-N 2520 -490 2630 -490 {lab=spo}
-N 2630 -490 2740 -490 {lab=spo}
+N 2520 -490 2740 -490 {lab=spo}
 N 2740 -490 2740 -410 {lab=spo}
 N 2520 -590 2520 -640 {lab=vdd}
 N 2520 -530 2520 -490 {lab=spo}
 N 2320 -150 2320 -130 {lab=sno}
 N 2320 -130 2520 -130 {lab=sno}
-N 2520 -130 2630 -130 {lab=sno}
-N 2630 -130 2740 -130 {lab=sno}
+N 2520 -130 2740 -130 {lab=sno}
 N 2740 -130 2740 -150 {lab=sno}
 N 2520 -30 2520 -130 {lab=sno}
 N 2520 30 2520 80 {lab=vss}
 N 2740 -350 2740 -320 {lab=z}
 N 2740 -320 2740 -210 {lab=z}
-N 2740 -320 2840 -320 {lab=z}
-N 2840 -320 2900 -320 {lab=z}
+N 2740 -320 2900 -320 {lab=z}
 N 2900 -320 2900 -360 {lab=z}
 N 2900 -360 2960 -360 {lab=z}
 N 2900 -320 3180 -320 {lab=z}
-N 2320 -280 2440 -280 {lab=x}
-N 2440 -280 2960 -280 {lab=x}
+N 2320 -280 2960 -280 {lab=x}
 N 3180 -320 3240 -320 {lab=z}
 N 3240 -320 3260 -320 {lab=z}
 N 3260 -320 3460 -320 {lab=z}
@@ -223,8 +203,7 @@ N 3180 -180 3280 -180 {lab=z}
 N 3320 -210 3320 -250 {lab=ref}
 N 3320 -150 3320 -130 {lab=sn}
 N 3320 -130 3410 -130 {lab=sn}
-N 3410 -130 3460 -130 {lab=sn}
-N 3460 -130 3500 -130 {lab=sn}
+N 3410 -130 3500 -130 {lab=sn}
 N 3500 -130 3500 -150 {lab=sn}
 N 3410 -30 3410 -130 {lab=sn}
 N 3410 30 3410 80 {lab=vss}
@@ -232,8 +211,7 @@ N 3760 -180 3780 -180 {lab=zh}
 N 3780 -180 3780 -400 {lab=zh}
 N 3720 -150 3720 -130 {lab=sp}
 N 3720 -130 3850 -130 {lab=sp}
-N 3850 -130 3910 -130 {lab=sp}
-N 3910 -130 3980 -130 {lab=sp}
+N 3850 -130 3980 -130 {lab=sp}
 N 3980 -130 3980 -150 {lab=sp}
 N 3850 -30 3850 -130 {lab=sp}
 N 3850 30 3850 80 {lab=vss}
@@ -246,11 +224,9 @@ N 3600 -320 3600 -340 {lab=z}
 N 3460 -320 3460 -340 {lab=z}
 N 3460 -400 3460 -420 {lab=zh}
 N 3460 -400 3600 -400 {lab=zh}
-N 3600 -400 3660 -400 {lab=zh}
-N 3660 -400 3760 -400 {lab=zh}
+N 3600 -400 3760 -400 {lab=zh}
 N 3760 -400 3780 -400 {lab=zh}
-N 3240 -480 3300 -480 {lab=zlp}
-N 3300 -480 3460 -480 {lab=zlp}
+N 3240 -480 3460 -480 {lab=zlp}
 N 3460 -480 3540 -480 {lab=zlp}
 N 3540 -480 3620 -480 {lab=zlp}
 C {iopin.sym} -120 -640 2 0 {name=p1 lab=vdd}
@@ -304,28 +280,6 @@ C {sg13g2_pr/rppd.sym} 3460 -450 2 0 {name=RD2 model=rppd spiceprefix=X w=0.5u l
 C {sg13g2_pr/cap_cmim.sym} 3600 -370 2 0 {name=CD1 model=cap_cmim spiceprefix=X w=7.8u l=7.8u m=1}
 C {sg13g2_pr/rppd.sym} 3240 -390 2 1 {name=RLP model=rppd spiceprefix=X w=0.5u l=190u m=1 b=0 body=vss value=97.8k}
 C {sg13g2_pr/cap_cmim.sym} 3620 -510 2 0 {name=CLP model=cap_cmim spiceprefix=X w=58u l=58u m=1}
-C {sg13g2_pr/cap_cpara.sym} 100 -460 0 0 {name=CW_ib model=cparasitic C=6f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 340 -350 0 0 {name=CW_nr model=cparasitic C=6f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1290 -250 0 0 {name=CW_q model=cparasitic C=4.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 0 -170 0 0 {name=CW_ref model=cparasitic C=6f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3460 -100 0 0 {name=CW_sn model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1800 -100 0 0 {name=CW_snax model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 780 -100 0 0 {name=CW_snay model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1580 -100 0 0 {name=CW_snbx model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1000 -100 0 0 {name=CW_snby model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2630 -100 0 0 {name=CW_sno model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3910 -100 0 0 {name=CW_sp model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1800 -460 0 0 {name=CW_spax model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 780 -460 0 0 {name=CW_spay model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1580 -460 0 0 {name=CW_spbx model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1000 -460 0 0 {name=CW_spby model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2630 -460 0 0 {name=CW_spo model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2440 -250 0 0 {name=CW_x model=cparasitic C=2.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2030 -210 0 0 {name=CW_xs model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 550 -250 0 0 {name=CW_y model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2840 -350 2 1 {name=CW_z model=cparasitic C=5.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3660 -430 2 1 {name=CW_zh model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3300 -510 2 1 {name=CW_zlp model=cparasitic C=3.5f spiceprefix=X}
 C {lab_pin.sym} 140 -560 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 300 -560 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 300 0 0 1 {name=l3 lab=vss}
@@ -383,24 +337,6 @@ C {lab_wire.sym} 1580 -130 0 0 {name=w8 lab=snbx}
 C {lab_wire.sym} 1800 -130 0 0 {name=w9 lab=snax}
 C {lab_wire.sym} 2630 -490 0 0 {name=w10 lab=spo}
 C {lab_wire.sym} 2630 -130 0 0 {name=w11 lab=sno}
-C {lab_pin.sym} 100 -430 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 340 -320 0 0 {name=l48 lab=vss}
-C {lab_pin.sym} 1290 -220 0 0 {name=l49 lab=vss}
-C {lab_pin.sym} 0 -140 0 0 {name=l50 lab=vss}
-C {lab_pin.sym} 1800 -70 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 780 -70 0 0 {name=l52 lab=vss}
-C {lab_pin.sym} 1580 -70 0 0 {name=l53 lab=vss}
-C {lab_pin.sym} 1000 -70 0 0 {name=l54 lab=vss}
-C {lab_pin.sym} 2630 -70 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 1800 -430 0 0 {name=l56 lab=vss}
-C {lab_pin.sym} 780 -430 0 0 {name=l57 lab=vss}
-C {lab_pin.sym} 1580 -430 0 0 {name=l58 lab=vss}
-C {lab_pin.sym} 1000 -430 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 2630 -430 0 0 {name=l60 lab=vss}
-C {lab_pin.sym} 2440 -220 0 0 {name=l61 lab=vss}
-C {lab_pin.sym} 2030 -180 0 1 {name=l62 lab=vss}
-C {lab_pin.sym} 550 -220 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 2840 -380 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} 3140 -560 0 0 {name=l65 lab=ib}
 C {lab_pin.sym} 3180 -560 0 1 {name=l66 lab=vdd}
 C {lab_pin.sym} 3820 -560 0 0 {name=l67 lab=ib}
@@ -423,7 +359,3 @@ C {lab_wire.sym} 3540 -480 0 0 {name=w12 lab=zlp}
 C {lab_wire.sym} 3760 -400 0 0 {name=w13 lab=zh}
 C {lab_wire.sym} 3460 -130 0 0 {name=w14 lab=sn}
 C {lab_wire.sym} 3910 -130 0 0 {name=w15 lab=sp}
-C {lab_pin.sym} 3460 -70 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 3910 -70 0 0 {name=l84 lab=vss}
-C {lab_pin.sym} 3660 -460 0 1 {name=l85 lab=vss}
-C {lab_pin.sym} 3300 -540 0 0 {name=l86 lab=vss}

@@ -51,8 +51,8 @@ set soft_resistors {
 }
 
 # mim caps: side (um), top plate, bottom plate
-set caps {XCC 8 x q}
-set soft_caps {XCC 10 x q XCD1 7.8 z zh XCLP 58 zlp ref}
+set caps {XCC {8 x q}}
+set soft_caps {XCC {10 x q} XCD1 {7.8 z zh} XCLP {58 zlp ref}}
 
 set ports {vdd vss y x xs z ref ib}
 
@@ -330,12 +330,13 @@ proc resband {x0 list} {
   return [expr {($ringtop + $rb) / 2}]
 }
 
-# mim cap centred at x y, top plate in TopMetal1 and bottom plate in Metal5,
-# each to its net's first spine
-proc mim {name side y topnet botnet} {
-  global pins spine
-  set xt [lindex [dict get $spine $topnet] 0]
-  set xb [lindex [dict get $spine $botnet] 0]
+# mim cap at height y, top plate in TopMetal1 and bottom plate in Metal5, each
+# to a spine of its net (the first unless given)
+proc mim {name y {xt {}} {xb {}}} {
+  global pins spine capsize
+  lassign [dict get $capsize $name] side topnet botnet
+  if {$xt eq ""} {set xt [lindex [dict get $spine $topnet] 0]}
+  if {$xb eq ""} {set xb [lindex [dict get $spine $botnet] 0]}
   set x [expr {$xt - ($xt > $xb ? 1 : -1) * ($side / 2 + 2.0)}]
   device cap_cmim $name $x $y [list w $side l $side wmax 60 lmax 60]
   set s [expr {$xt > $x ? 1 : -1}]
@@ -370,10 +371,16 @@ proc spines {extra} {
 }
 
 proc conveyor {cell soft} {
-  global devices soft_devices resistors soft_resistors caps soft_caps table top routes spine ports pins
+  global devices soft_devices resistors soft_resistors caps soft_caps table top routes spine ports pins capsize
   set table {}
   set list $devices
-  if {$soft} {lappend list {*}$soft_devices}
+  set res $resistors
+  set capsize $caps
+  if {$soft} {
+    lappend list {*}$soft_devices
+    lappend res {*}$soft_resistors
+    set capsize [dict merge $caps $soft_caps]
+  }
   foreach {name kind w l nf d g s} $list {
     dict set table $name [dict create kind $kind w $w l $l nf $nf d $d g $g s $s]
   }
@@ -382,14 +389,30 @@ proc conveyor {cell soft} {
   set routes {}
   set pins {}
 
+  # pmos: compressor loads, bias mirrors, input pairs and output pair
+  if {$soft} {band p [list [list 32 [abba XPC1 XPC2]]]}
   band p [list [list 0 [concat [abba XMPAY XMPBY] [abba XMR XMB] [abba XMPAX XMPBX]]] [list 32 [rep XMPO]]]
   band p [list [list 0 [abba XPY1 XPY2]] [list 68 [abba XM15 XM16]]]
   band p [list [list 0 [abba XPX1 XPX2]]]
-  set y [resband 0 $resistors]
-  mim XCC 8 $y x q
+
+  # resistors and the miller cap between the rows
+  set y [resband 0 $res]
+  if {$soft} {
+    mim XCC [expr {$y + 7}]
+    mim XCD1 [expr {$y - 7}]
+  } else {
+    mim XCC $y
+  }
+
+  # nmos: input pairs, output pair, bias mirrors, then the compressor
   band n [list [list 30 [abba XNX1 XNX2]] [list 68 [abba XM13 XM14]]]
   band n [list [list 30 [abba XNY1 XNY2]]]
   band n [list [list 0 [concat [abba XMNAY XMNBY] [rep XMNR] [abba XMNAX XMNBX]]] [list 32 [rep XMNO]]]
+  if {$soft} {
+    band n [list [list 0 [abba XMN1 XMN2]] [list 32 [abba XMP1 XMP2]]]
+    band n [list [list 0 [concat [rep XMTN] [rep XMTP]]]]
+    mim XCLP [expr {$top - 31}] {} -3.5
+  }
 
   spines $pins
   foreach net $ports {
@@ -409,10 +432,13 @@ set spine {
   vdd -1.5 vss -2.5
   spay 2 spby 3 spax 4 spbx 5 snay 6 snby 7 snax 8 snbx 9
   ib 20 nr 21 y 30 xs 31 ref 33 q 64.5 x 76 spo 80 sno 80 z 84
+  sn 12 sp 45 zh 72 zlp 88
 }
 # start from an empty folder, as stale .mag files would be read back
 file mkdir build/layout
 cd build/layout
 file delete {*}[glob -nocomplain *.mag *.gds]
 conveyor iccii 0
+dict lappend spine ref -3.5
+conveyor iccii_soft 1
 quit -noprompt
