@@ -78,7 +78,9 @@ proc via {n x y} {
   rect via$n [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# one instance of a kit generator, origin at x y; one cell per parameter set
+# one instance of a kit generator, origin at x y; one cell per parameter set.
+# gencell places a new cell by its bounding box, so the first instance is
+# removed again and every unit is placed by getcell at its origin
 proc device {gen name x y params} {
   global made
   set p [dict merge [sg13g2::${gen}_defaults] $params]
