@@ -54,9 +54,9 @@ set resistors {
   XRNX 30.5 2 snax snbx
 }
 set soft_resistors {
-  XRD1 96  4 z  zh
   XRD2 96  4 zh zlp
-  XRLP 190 8 z  zlp
+  XRLP 190 8 zlp z
+  XRD1 96  4 z  zh
 }
 
 # mim caps: side (um), top plate, bottom plate
@@ -155,7 +155,8 @@ proc islands {fingers} {
   return $out
 }
 
-# greedy track assignment: points {net x ...}, spans grow to the net's spines
+# greedy track assignment: points {net x ...}; a span that reaches none of
+# its net's spines grows to the nearest one
 proc tracks {points} {
   global spine
   foreach pt $points {
@@ -167,9 +168,15 @@ proc tracks {points} {
   set order {}
   foreach net [array names lo] {
     if {[dict exists $spine $net]} {
+      set near {}
       foreach xs [dict get $spine $net] {
-        set lo($net) [expr {min($lo($net), $xs)}]
-        set hi($net) [expr {max($hi($net), $xs)}]
+        if {$xs >= $lo($net) && $xs <= $hi($net)} {set near {}; break}
+        set d [expr {min(abs($xs - $lo($net)), abs($xs - $hi($net)))}]
+        if {$near eq "" || $d < [lindex $near 1]} {set near [list $xs $d]}
+      }
+      if {$near ne ""} {
+        set lo($net) [expr {min($lo($net), [lindex $near 0])}]
+        set hi($net) [expr {max($hi($net), [lindex $near 0])}]
       }
     }
     lappend order [list $net $lo($net) $hi($net)]
@@ -367,6 +374,14 @@ proc mim {name x y} {
   rect metal5 $x [expr {$yb - 0.5}] [expr {$xb - $s * 0.15}] [expr {$yb + 0.5}]
   via 4 $xb $yb
   lappend pins [list $topnet $xt [expr {$yt - 1.3}]] [list $botnet $xb $yb]
+
+  # other spines of the bottom net under the plate join it there
+  foreach xs [lrange [dict get $spine $botnet] 1 end] {
+    if {abs($xs - $x) < $side / 2 - 1} {
+      via 4 $xs $yb
+      lappend pins [list $botnet $xs $yb]
+    }
+  }
 }
 
 # metal4 spines join every track of a net
@@ -475,5 +490,10 @@ file mkdir build/layout
 cd build/layout
 file delete {*}[glob -nocomplain *.mag *.gds]
 conveyor iccii 0
+
+# in iccii_soft, ref also feeds the compressor at the right; a second spine
+# there, joined to the first through the bottom plate of XCLP, keeps its
+# drain tracks short
+dict lappend spine ref 112
 conveyor iccii_soft 1
 quit -noprompt
