@@ -14,9 +14,9 @@ VENV := build/venv
 PYTHON_READY := $(VENV)/ready
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist logic venv layout layout_png sim cal test signoff clean crossings supply_order
+.PHONY: all netlist logic venv layout extract layout_png sim cal test signoff clean crossings supply_order
 
-all: netlist logic layout
+all: netlist logic layout extract
 
 netlist: $(NETLISTS)
 
@@ -43,6 +43,16 @@ build/layout/ready: layout/conveyor.tcl tools/extblock.py
 	done
 	touch $@
 
+# magic writes each finger as a device of its own, five to eight times slower
+# in ngspice; the benches simulate its extraction with the fingers merged
+extract: build/merged/ready
+
+build/merged/ready: build/layout/ready $(NETLISTS) tools/merge_fingers.py
+	signoff extract signoff/core.toml $(LAYOUT_CELLS)
+	@mkdir -p build/merged
+	for cell in $(LAYOUT_CELLS); do python3 -m tools.merge_fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+	touch $@
+
 layout_png: layout
 	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) tools/plot_layout.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
@@ -53,18 +63,18 @@ $(PYTHON_READY): requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-sim: netlist logic venv
+sim: netlist logic venv extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the main job: calibration at tt, with a plot of v1 and v2
-cal: netlist logic venv
+cal: netlist logic venv extract
 	signoff sim $(CONFIG) cal --corner tt; status=$$?; \
 	python3 -m tools.plot_cal build/signoff/quadosc.sim.cal/spec/cal/tt build/cal_tt.png && exit $$status
 
 test: logic venv
 	python3 -m pytest -q tests
 
-signoff: netlist logic venv
+signoff: netlist logic venv extract
 	signoff run $(CONFIG)
 
 clean:

@@ -17,21 +17,19 @@ T {devices on y and xs dump into the rails,
 so ref carries no tail difference} 490 100 0 0 0.25 0.25 {}
 T {gain node} 1250 -330 0 0 0.25 0.25 {}
 T {diode for 20 uA
-from bias, l = 4 um
-like every tail it feeds} 70 -585 0 1 0.2 0.2 {}
+from bias,
+0.38 V overdrive} 70 -585 0 1 0.2 0.2 {}
 T {20 uA into the
 nmos diode} 370 -585 0 0 0.2 0.2 {}
-T {nmos diode, l = 4 um} 370 -25 0 0 0.2 0.2 {}
-T {30 uA, 1.5 bias units,
-l = 4 um: tail mismatch
-times 16 kohm is offset} 730 -585 0 0 0.2 0.2 {}
+T {nmos diode,
+0.35 V overdrive} 370 -25 0 0 0.2 0.2 {}
+T {30 uA,
+1.5 bias units} 730 -585 0 0 0.2 0.2 {}
 T {0.2 V overdrive leaves
 the tail 0.4 V
 at 3.0 V, -40 C} 730 -405 0 0 0.2 0.2 {}
 T {0.2 V overdrive} 730 -205 0 0 0.2 0.2 {}
-T {30 uA, 1.3 % wider
-than the ratio: its drain
-sits below the diode} 730 -25 0 0 0.2 0.2 {}
+T {30 uA} 730 -25 0 0 0.2 0.2 {}
 T {30 uA} 1050 -585 0 1 0.2 0.2 {}
 T {ref side drives
 the gain node} 1050 -405 0 1 0.2 0.2 {}
@@ -62,37 +60,6 @@ T {z side} 2670 -205 0 1 0.2 0.2 {}
 T {CC 70 fF miller cap,
 follower crossover
 near 120 MHz} 2150 -110 0 0 0.2 0.2 {}
-P 4 5 -180 220 760 220 760 820 -180 820 -180 220 {dash=8}
-T {output bias} -170 230 0 0 0.4 0.4 {}
-T {the output tails mirror these
-short-channel diodes, so their
-ratio holds at every corner} -170 720 0 0 0.2 0.2 {}
-T {10 uA from the
-long reference} 20 595 0 1 0.2 0.2 {}
-T {diode, l = 1 um
-as the output tails} 20 295 0 1 0.2 0.2 {}
-T {10 uA from the
-long reference} 610 295 0 0 0.2 0.2 {}
-T {diode, l = 1 um
-as the output tails} 610 595 0 0 0.2 0.2 {}
-N -120 260 640 260 {lab=vdd}
-N 140 290 140 260 {lab=vdd}
-N 540 290 540 260 {lab=vdd}
-N -120 700 640 700 {lab=vss}
-N 140 650 140 700 {lab=vss}
-N 540 650 540 700 {lab=vss}
-N 100 320 80 320 {lab=ibo}
-N 80 320 80 380 {lab=ibo}
-N 80 380 140 380 {lab=ibo}
-N 140 350 140 380 {lab=ibo}
-N 140 380 140 480 {lab=ibo}
-N 140 480 140 590 {lab=ibo}
-N 500 620 480 620 {lab=nro}
-N 480 620 480 560 {lab=nro}
-N 480 560 540 560 {lab=nro}
-N 540 350 540 480 {lab=nro}
-N 540 480 540 560 {lab=nro}
-N 540 560 540 590 {lab=nro}
 N -120 -640 2880 -640 {lab=vdd}
 N -120 80 2880 80 {lab=vss}
 N 140 -590 140 -640 {lab=vdd}
@@ -193,26 +160,26 @@ C {ipin.sym} 2060 -240 2 0 {name=p5 lab=xs}
 C {opin.sym} 2960 -210 0 0 {name=p6 lab=z}
 C {ipin.sym} -60 -200 0 0 {name=p7 lab=ref}
 C {ipin.sym} -60 -490 0 0 {name=p8 lab=ib}
-C {sg13g2_pr/sg13_hv_pmos.sym} 160 -560 0 1 {name=MB model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=8 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 -560 0 0 {name=MR model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=8 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 0 0 0 {name=MNR model=sg13_hv_nmos spiceprefix=X w=12u l=4u ng=8 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -560 0 0 {name=MPAY model=sg13_hv_pmos spiceprefix=X w=60u l=4u ng=12 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -560 0 1 {name=MPBY model=sg13_hv_pmos spiceprefix=X w=60u l=4u ng=12 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 -560 0 1 {name=MB model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 -560 0 0 {name=MR model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 0 0 0 {name=MNR model=sg13_hv_nmos spiceprefix=X w=3u l=1u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -560 0 0 {name=MPAY model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -560 0 1 {name=MPBY model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
 C {sg13g2_pr/rppd.sym} 890 -490 3 1 {name=RPY model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -380 0 0 {name=PY1 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -380 0 1 {name=PY2 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=MNAY model=sg13_hv_nmos spiceprefix=X w=18.24u l=4u ng=12 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 0 0 1 {name=MNBY model=sg13_hv_nmos spiceprefix=X w=18.24u l=4u ng=12 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=MNAY model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 0 0 1 {name=MNBY model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
 C {sg13g2_pr/rppd.sym} 890 -130 3 1 {name=RNY model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 -180 0 0 {name=NY1 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -180 0 1 {name=NY2 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -560 0 1 {name=MPAX model=sg13_hv_pmos spiceprefix=X w=60u l=4u ng=12 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -560 0 0 {name=MPBX model=sg13_hv_pmos spiceprefix=X w=60u l=4u ng=12 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -560 0 1 {name=MPAX model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -560 0 0 {name=MPBX model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
 C {sg13g2_pr/rppd.sym} 1690 -490 1 0 {name=RPX model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -380 0 1 {name=PX1 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -380 0 0 {name=PX2 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1940 0 0 1 {name=MNAX model=sg13_hv_nmos spiceprefix=X w=18.24u l=4u ng=12 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MNBX model=sg13_hv_nmos spiceprefix=X w=18.24u l=4u ng=12 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 0 0 1 {name=MNAX model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MNBX model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
 C {sg13g2_pr/rppd.sym} 1690 -130 1 0 {name=RNX model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1940 -180 0 1 {name=NX1 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -180 0 0 {name=NX2 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
@@ -261,9 +228,9 @@ C {lab_pin.sym} 1960 0 0 1 {name=l35 lab=nr}
 C {lab_pin.sym} 1920 0 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 2320 -380 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 2320 -180 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} 2480 -560 0 0 {name=l39 lab=ibo}
+C {lab_pin.sym} 2480 -560 0 0 {name=l39 lab=ib}
 C {lab_pin.sym} 2520 -560 0 1 {name=l40 lab=vdd}
-C {lab_pin.sym} 2480 0 0 0 {name=l41 lab=nro}
+C {lab_pin.sym} 2480 0 0 0 {name=l41 lab=nr}
 C {lab_pin.sym} 2520 0 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 2780 -380 0 1 {name=l43 lab=ref}
 C {lab_pin.sym} 2740 -380 0 0 {name=l44 lab=vdd}
@@ -280,17 +247,3 @@ C {lab_wire.sym} 1580 -130 0 0 {name=w8 lab=snbx}
 C {lab_wire.sym} 1800 -130 0 0 {name=w9 lab=snax}
 C {lab_wire.sym} 2630 -490 0 0 {name=w10 lab=spo}
 C {lab_wire.sym} 2630 -130 0 0 {name=w11 lab=sno}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 320 0 0 {name=MBO model=sg13_hv_pmos spiceprefix=X w=5u l=1u ng=1 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 620 0 0 {name=MRO model=sg13_hv_nmos spiceprefix=X w=6u l=4u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 320 0 0 {name=MRN model=sg13_hv_pmos spiceprefix=X w=20u l=4u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 620 0 0 {name=MNRO model=sg13_hv_nmos spiceprefix=X w=1.45u l=1u ng=1 m=1}
-C {lab_pin.sym} -120 260 0 0 {name=lo1 lab=vdd}
-C {lab_pin.sym} -120 700 0 0 {name=lo2 lab=vss}
-C {lab_pin.sym} 140 320 0 1 {name=lo3 lab=vdd}
-C {lab_pin.sym} 100 620 0 0 {name=lo4 lab=nr}
-C {lab_pin.sym} 140 620 0 1 {name=lo5 lab=vss}
-C {lab_pin.sym} 140 480 0 1 {name=lo6 lab=ibo}
-C {lab_pin.sym} 540 320 0 1 {name=lo7 lab=vdd}
-C {lab_pin.sym} 500 320 0 0 {name=lo8 lab=ib}
-C {lab_pin.sym} 540 620 0 1 {name=lo9 lab=vss}
-C {lab_pin.sym} 540 480 0 1 {name=lo10 lab=nro}

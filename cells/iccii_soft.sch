@@ -18,21 +18,19 @@ T {devices on y and xs dump into the rails,
 so ref carries no tail difference} 490 100 0 0 0.25 0.25 {}
 T {gain node} 1250 -330 0 0 0.25 0.25 {}
 T {diode for 20 uA
-from bias, l = 4 um
-like every tail it feeds} 70 -585 0 1 0.2 0.2 {}
+from bias,
+0.38 V overdrive} 70 -585 0 1 0.2 0.2 {}
 T {20 uA into the
 nmos diode} 370 -585 0 0 0.2 0.2 {}
-T {nmos diode, l = 4 um} 370 -25 0 0 0.2 0.2 {}
-T {30 uA, 1.5 bias units,
-l = 4 um: tail mismatch
-times 16 kohm is offset} 730 -585 0 0 0.2 0.2 {}
+T {nmos diode,
+0.35 V overdrive} 370 -25 0 0 0.2 0.2 {}
+T {30 uA,
+1.5 bias units} 730 -585 0 0 0.2 0.2 {}
 T {0.2 V overdrive leaves
 the tail 0.4 V
 at 3.0 V, -40 C} 730 -405 0 0 0.2 0.2 {}
 T {0.2 V overdrive} 730 -205 0 0 0.2 0.2 {}
-T {30 uA, 1.3 % wider
-than the ratio: its drain
-sits below the diode} 730 -25 0 0 0.2 0.2 {}
+T {30 uA} 730 -25 0 0 0.2 0.2 {}
 T {30 uA} 1050 -585 0 1 0.2 0.2 {}
 T {ref side drives
 the gain node} 1050 -405 0 1 0.2 0.2 {}
@@ -94,38 +92,6 @@ T {120 uA,
 six bias units} 3480 -25 0 0 0.2 0.2 {}
 T {240 uA, twice
 the pair n tail} 3920 -25 0 0 0.2 0.2 {}
-P 4 5 -180 220 760 220 760 820 -180 820 -180 220 {dash=8}
-T {output bias} -170 230 0 0 0.4 0.4 {}
-T {output tails and compressor sources
-mirror these short-channel diodes;
-20 uA keeps z from coupling into
-the tails through their gates} -170 720 0 0 0.2 0.2 {}
-T {20 uA from the
-long reference} 20 595 0 1 0.2 0.2 {}
-T {diode, l = 1 um
-as the output tails} 20 295 0 1 0.2 0.2 {}
-T {20 uA from the
-long reference} 610 295 0 0 0.2 0.2 {}
-T {diode, l = 1 um
-as the output tails} 610 595 0 0 0.2 0.2 {}
-N -120 260 640 260 {lab=vdd}
-N 140 290 140 260 {lab=vdd}
-N 540 290 540 260 {lab=vdd}
-N -120 700 640 700 {lab=vss}
-N 140 650 140 700 {lab=vss}
-N 540 650 540 700 {lab=vss}
-N 100 320 80 320 {lab=ibo}
-N 80 320 80 380 {lab=ibo}
-N 80 380 140 380 {lab=ibo}
-N 140 350 140 380 {lab=ibo}
-N 140 380 140 480 {lab=ibo}
-N 140 480 140 590 {lab=ibo}
-N 500 620 480 620 {lab=nro}
-N 480 620 480 560 {lab=nro}
-N 480 560 540 560 {lab=nro}
-N 540 350 540 480 {lab=nro}
-N 540 480 540 560 {lab=nro}
-N 540 560 540 590 {lab=nro}
 N -120 -640 4100 -640 {lab=vdd}
 N -120 80 4100 80 {lab=vss}
 N 140 -590 140 -640 {lab=vdd}
@@ -271,26 +237,26 @@ C {ipin.sym} 2060 -240 2 0 {name=p5 lab=xs}
 C {opin.sym} 2960 -360 0 0 {name=p6 lab=z}
 C {ipin.sym} -60 -200 0 0 {name=p7 lab=ref}
 C {ipin.sym} -60 -490 0 0 {name=p8 lab=ib}
-C {sg13g2_pr/sg13_hv_pmos.sym} 160 -560 0 1 {name=MB model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=8 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 -560 0 0 {name=MR model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=8 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 0 0 0 {name=MNR model=sg13_hv_nmos spiceprefix=X w=12u l=4u ng=8 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -560 0 0 {name=MPAY model=sg13_hv_pmos spiceprefix=X w=60u l=4u ng=12 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -560 0 1 {name=MPBY model=sg13_hv_pmos spiceprefix=X w=60u l=4u ng=12 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 -560 0 1 {name=MB model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 -560 0 0 {name=MR model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 0 0 0 {name=MNR model=sg13_hv_nmos spiceprefix=X w=3u l=1u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -560 0 0 {name=MPAY model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -560 0 1 {name=MPBY model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
 C {sg13g2_pr/rppd.sym} 890 -490 3 1 {name=RPY model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -380 0 0 {name=PY1 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -380 0 1 {name=PY2 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=MNAY model=sg13_hv_nmos spiceprefix=X w=18.24u l=4u ng=12 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 0 0 1 {name=MNBY model=sg13_hv_nmos spiceprefix=X w=18.24u l=4u ng=12 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=MNAY model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 0 0 1 {name=MNBY model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
 C {sg13g2_pr/rppd.sym} 890 -130 3 1 {name=RNY model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 -180 0 0 {name=NY1 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -180 0 1 {name=NY2 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -560 0 1 {name=MPAX model=sg13_hv_pmos spiceprefix=X w=60u l=4u ng=12 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -560 0 0 {name=MPBX model=sg13_hv_pmos spiceprefix=X w=60u l=4u ng=12 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -560 0 1 {name=MPAX model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -560 0 0 {name=MPBX model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
 C {sg13g2_pr/rppd.sym} 1690 -490 1 0 {name=RPX model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -380 0 1 {name=PX1 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -380 0 0 {name=PX2 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1940 0 0 1 {name=MNAX model=sg13_hv_nmos spiceprefix=X w=18.24u l=4u ng=12 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MNBX model=sg13_hv_nmos spiceprefix=X w=18.24u l=4u ng=12 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 0 0 1 {name=MNAX model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MNBX model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
 C {sg13g2_pr/rppd.sym} 1690 -130 1 0 {name=RNX model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1940 -180 0 1 {name=NX1 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -180 0 0 {name=NX2 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
@@ -352,9 +318,9 @@ C {lab_pin.sym} 1960 0 0 1 {name=l35 lab=nr}
 C {lab_pin.sym} 1920 0 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 2320 -380 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 2320 -180 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} 2480 -560 0 0 {name=l39 lab=ibo}
+C {lab_pin.sym} 2480 -560 0 0 {name=l39 lab=ib}
 C {lab_pin.sym} 2520 -560 0 1 {name=l40 lab=vdd}
-C {lab_pin.sym} 2480 0 0 0 {name=l41 lab=nro}
+C {lab_pin.sym} 2480 0 0 0 {name=l41 lab=nr}
 C {lab_pin.sym} 2520 0 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 2780 -380 0 1 {name=l43 lab=ref}
 C {lab_pin.sym} 2740 -380 0 0 {name=l44 lab=vdd}
@@ -371,39 +337,25 @@ C {lab_wire.sym} 1580 -130 0 0 {name=w8 lab=snbx}
 C {lab_wire.sym} 1800 -130 0 0 {name=w9 lab=snax}
 C {lab_wire.sym} 2630 -490 0 0 {name=w10 lab=spo}
 C {lab_wire.sym} 2630 -130 0 0 {name=w11 lab=sno}
-C {lab_pin.sym} 3140 -560 0 0 {name=l65 lab=ibo}
+C {lab_pin.sym} 3140 -560 0 0 {name=l65 lab=ib}
 C {lab_pin.sym} 3180 -560 0 1 {name=l66 lab=vdd}
-C {lab_pin.sym} 3820 -560 0 0 {name=l67 lab=ibo}
+C {lab_pin.sym} 3820 -560 0 0 {name=l67 lab=ib}
 C {lab_pin.sym} 3860 -560 0 1 {name=l68 lab=vdd}
 C {lab_pin.sym} 3860 -500 0 1 {name=l69 lab=ref}
 C {lab_pin.sym} 3320 -180 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 3320 -250 0 1 {name=l71 lab=ref}
 C {lab_pin.sym} 3540 -180 0 1 {name=l72 lab=zlp}
 C {lab_pin.sym} 3500 -180 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 3370 0 0 0 {name=l74 lab=nro}
+C {lab_pin.sym} 3370 0 0 0 {name=l74 lab=nr}
 C {lab_pin.sym} 3410 0 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 3720 -180 0 0 {name=l76 lab=vss}
 C {lab_pin.sym} 3940 -180 0 0 {name=l77 lab=zlp}
 C {lab_pin.sym} 3980 -180 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 3980 -250 0 1 {name=l79 lab=ref}
-C {lab_pin.sym} 3810 0 0 0 {name=l80 lab=nro}
+C {lab_pin.sym} 3810 0 0 0 {name=l80 lab=nr}
 C {lab_pin.sym} 3850 0 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 3620 -540 0 1 {name=l82 lab=ref}
 C {lab_wire.sym} 3540 -480 0 0 {name=w12 lab=zlp}
 C {lab_wire.sym} 3760 -400 0 0 {name=w13 lab=zh}
 C {lab_wire.sym} 3460 -130 0 0 {name=w14 lab=sn}
 C {lab_wire.sym} 3910 -130 0 0 {name=w15 lab=sp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 320 0 0 {name=MBO model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=2 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 620 0 0 {name=MRO model=sg13_hv_nmos spiceprefix=X w=12u l=4u ng=8 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 320 0 0 {name=MRN model=sg13_hv_pmos spiceprefix=X w=40u l=4u ng=8 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 620 0 0 {name=MNRO model=sg13_hv_nmos spiceprefix=X w=3u l=1u ng=2 m=1}
-C {lab_pin.sym} -120 260 0 0 {name=lo1 lab=vdd}
-C {lab_pin.sym} -120 700 0 0 {name=lo2 lab=vss}
-C {lab_pin.sym} 140 320 0 1 {name=lo3 lab=vdd}
-C {lab_pin.sym} 100 620 0 0 {name=lo4 lab=nr}
-C {lab_pin.sym} 140 620 0 1 {name=lo5 lab=vss}
-C {lab_pin.sym} 140 480 0 1 {name=lo6 lab=ibo}
-C {lab_pin.sym} 540 320 0 1 {name=lo7 lab=vdd}
-C {lab_pin.sym} 500 320 0 0 {name=lo8 lab=ib}
-C {lab_pin.sym} 540 620 0 1 {name=lo9 lab=vss}
-C {lab_pin.sym} 540 480 0 1 {name=lo10 lab=nro}

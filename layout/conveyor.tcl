@@ -1,49 +1,40 @@
 # device table: kind, finger width (um), length (um), fingers, drain gate source
 set devices {
-  XMB   p 5    4   8   ib   ib  vdd
-  XMR   p 5    4   8   nr   ib  vdd
-  XMRN  p 5    4   4   nro  ib  vdd
-  XMPAY p 5    4   12  spay ib  vdd
-  XMPBY p 5    4   12  spby ib  vdd
-  XMPAX p 5    4   12  spax ib  vdd
-  XMPBX p 5    4   12  spbx ib  vdd
-  XMPO  p 5    1   40  spo  ibo vdd
-  XMBO  p 5    1   1   ibo  ibo vdd
-  XPY1  p 5    2   10  vss  y   spay
-  XPY2  p 5    2   10  q    ref spby
-  XPX1  p 5    2   10  vss  xs  spax
-  XPX2  p 5    2   10  q    ref spbx
-  XM15  p 6    0.5 10  x    q   spo
-  XM16  p 6    0.5 10  z    ref spo
-  XMNR  n 1.5  4   8   nr   nr  vss
-  XMRO  n 1.5  4   4   ibo  nr  vss
-  XMNAY n 1.52 4   12  snay nr  vss
-  XMNBY n 1.52 4   12  snby nr  vss
-  XMNAX n 1.52 4   12  snax nr  vss
-  XMNBX n 1.52 4   12  snbx nr  vss
-  XMNO  n 1.5  1   40  sno  nro vss
-  XMNRO n 1.45 1   1   nro  nro vss
-  XNY1  n 4    2   4   vdd  y   snay
-  XNY2  n 4    2   4   q    ref snby
-  XNX1  n 4    2   4   vdd  xs  snax
-  XNX2  n 4    2   4   q    ref snbx
-  XM13  n 6    0.5 6   x    q   sno
-  XM14  n 6    0.5 6   z    ref sno
+  XMB   p 5   1   2   ib   ib  vdd
+  XMR   p 5   1   2   nr   ib  vdd
+  XMPAY p 5   1   3   spay ib  vdd
+  XMPBY p 5   1   3   spby ib  vdd
+  XMPAX p 5   1   3   spax ib  vdd
+  XMPBX p 5   1   3   spbx ib  vdd
+  XMPO  p 5   1   40  spo  ib  vdd
+  XPY1  p 5   2   10  vss  y   spay
+  XPY2  p 5   2   10  q    ref spby
+  XPX1  p 5   2   10  vss  xs  spax
+  XPX2  p 5   2   10  q    ref spbx
+  XM15  p 6   0.5 10  x    q   spo
+  XM16  p 6   0.5 10  z    ref spo
+  XMNR  n 1.5 1   2   nr   nr  vss
+  XMNAY n 1.5 1   3   snay nr  vss
+  XMNBY n 1.5 1   3   snby nr  vss
+  XMNAX n 1.5 1   3   snax nr  vss
+  XMNBX n 1.5 1   3   snbx nr  vss
+  XMNO  n 1.5 1   40  sno  nr  vss
+  XNY1  n 4   2   4   vdd  y   snay
+  XNY2  n 4   2   4   q    ref snby
+  XNX1  n 4   2   4   vdd  xs  snax
+  XNX2  n 4   2   4   q    ref snbx
+  XM13  n 6   0.5 6   x    q   sno
+  XM14  n 6   0.5 6   z    ref sno
 }
-# the compressor, and output bias sizes of its own
 set soft_devices {
-  XMRN  p 5    4   8   nro  ib  vdd
-  XMBO  p 5    1   2   ibo  ibo vdd
-  XMRO  n 1.5  4   8   ibo  nr  vss
-  XMNRO n 1.5  1   2   nro  nro vss
-  XPC1  p 5    1   18  ref  ibo vdd
-  XPC2  p 5    1   18  z    ibo vdd
-  XMTN  n 1.5  1   12  sn   nro vss
-  XMTP  n 1.5  1   24  sp   nro vss
-  XMN1  n 4    1   9   ref  z   sn
-  XMN2  n 4    1   9   z    zlp sn
-  XMP1  n 4    1   18  z    zh  sp
-  XMP2  n 4    1   18  ref  zlp sp
+  XPC1  p 5   1   18  ref  ib  vdd
+  XPC2  p 5   1   18  z    ib  vdd
+  XMTN  n 1.5 1   12  sn   nr  vss
+  XMTP  n 1.5 1   24  sp   nr  vss
+  XMN1  n 4   1   9   ref  z   sn
+  XMN2  n 4   1   9   z    zlp sn
+  XMP1  n 4   1   18  z    zh  sp
+  XMP2  n 4   1   18  ref  zlp sp
 }
 
 # resistors (rppd, 0.5 um wide): length (um), segments, ends
@@ -54,9 +45,9 @@ set resistors {
   XRNX 30.5 2 snax snbx
 }
 set soft_resistors {
-  XRD2 96  4 zh zlp
-  XRLP 190 8 zlp z
   XRD1 96  4 z  zh
+  XRD2 96  4 zh zlp
+  XRLP 190 8 z  zlp
 }
 
 # mim caps: side (um), top plate, bottom plate
@@ -109,11 +100,10 @@ proc dev {name field} {
   dict get $table $name $field
 }
 
-# fingers of two devices in ABBA order, n of each (all by default)
-proc abba {a b {n 0}} {
-  if {!$n} {set n [dev $a nf]}
+# fingers of two devices in ABBA order
+proc abba {a b} {
   set out {}
-  for {set i 0} {$i < 2 * $n} {incr i} {
+  for {set i 0} {$i < 2 * [dev $a nf]} {incr i} {
     lappend out [expr {$i % 4 == 0 || $i % 4 == 3 ? $a : $b}]
   }
   return $out
@@ -155,8 +145,7 @@ proc islands {fingers} {
   return $out
 }
 
-# greedy track assignment: points {net x ...}; a span that reaches none of
-# its net's spines grows to the nearest one
+# greedy track assignment: points {net x ...}, spans grow to the net's spines
 proc tracks {points} {
   global spine
   foreach pt $points {
@@ -168,15 +157,9 @@ proc tracks {points} {
   set order {}
   foreach net [array names lo] {
     if {[dict exists $spine $net]} {
-      set near {}
       foreach xs [dict get $spine $net] {
-        if {$xs >= $lo($net) && $xs <= $hi($net)} {set near {}; break}
-        set d [expr {min(abs($xs - $lo($net)), abs($xs - $hi($net)))}]
-        if {$near eq "" || $d < [lindex $near 1]} {set near [list $xs $d]}
-      }
-      if {$near ne ""} {
-        set lo($net) [expr {min($lo($net), [lindex $near 0])}]
-        set hi($net) [expr {max($hi($net), [lindex $near 0])}]
+        set lo($net) [expr {min($lo($net), $xs)}]
+        set hi($net) [expr {max($hi($net), $xs)}]
       }
     }
     lappend order [list $net $lo($net) $hi($net)]
@@ -232,20 +215,17 @@ proc ring {kind x1 y1 x2 y2} {
 }
 
 # one band of transistor groups of one kind; each group {x0 fingers} gets its
-# own ring, gates go to tracks above and strips to tracks below; x0 "+"
-# places a group right of the one before
+# own ring, gates go to tracks above and strips to tracks below
 proc band {kind groups} {
-  global top ringw gap track current
+  global top ringw gap track
   set rail [expr {$kind eq "p" ? "vdd" : "vss"}]
   set gen [expr {$kind eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
 
   # islands and their x positions
   set plan {}
   set gpoints {}
-  set x1 -2.5
   foreach g $groups {
     lassign $g x0 fingers
-    if {$x0 eq "+"} {set x0 [expr {$x1 + 2.5}]}
     set x [expr {$x0 + $ringw + 0.6}]
     set isl {}
     foreach i [islands $fingers] {
@@ -263,7 +243,6 @@ proc band {kind groups} {
     }
     set x1 [expr {$x - $gap + 0.6 + $ringw}]
     lappend plan [list $x0 $x1 $isl]
-    puts "place $current [lsort -unique $fingers] $x0 $x1"
   }
 
   # gate channel first, then rows hang from the ring top
@@ -353,35 +332,23 @@ proc resband {x0 list} {
   return [expr {($ringtop + $rb) / 2}]
 }
 
-# mim cap centred at x y, top plate in TopMetal1 and bottom plate in Metal5,
-# each by a bar to the spine of its net; the bars run a quarter side above
-# and below the centre, so the bottom bar passes under the top plate's via
-# stack
-proc mim {name x y} {
+# mim cap at height y, top plate in TopMetal1 and bottom plate in Metal5, each
+# to a spine of its net (the first unless given)
+proc mim {name y {xt {}} {xb {}}} {
   global pins spine capsize
   lassign [dict get $capsize $name] side topnet botnet
-  set xt [lindex [dict get $spine $topnet] 0]
-  set xb [lindex [dict get $spine $botnet] 0]
+  if {$xt eq ""} {set xt [lindex [dict get $spine $topnet] 0]}
+  if {$xb eq ""} {set xb [lindex [dict get $spine $botnet] 0]}
+  set x [expr {$xt - ($xt > $xb ? 1 : -1) * ($side / 2 + 2.0)}]
   device cap_cmim $name $x $y [list w $side l $side wmax 60 lmax 60]
-  set yt [expr {$y + $side / 4}]
-  set yb [expr {$y - $side / 4}]
   set s [expr {$xt > $x ? 1 : -1}]
-  rect metal6 $x [expr {$yt - 1}] [expr {$xt + $s * 1}] [expr {$yt + 1}]
-  via 5 $xt $yt
-  rect metal5 [expr {$xt - 0.65}] [expr {$yt - 1.6}] [expr {$xt + 0.65}] [expr {$yt + 0.65}]
-  via 4 $xt [expr {$yt - 1.3}]
-  set s [expr {$xb > $x ? 1 : -1}]
-  rect metal5 $x [expr {$yb - 0.5}] [expr {$xb - $s * 0.15}] [expr {$yb + 0.5}]
-  via 4 $xb $yb
-  lappend pins [list $topnet $xt [expr {$yt - 1.3}]] [list $botnet $xb $yb]
-
-  # other spines of the bottom net under the plate join it there
-  foreach xs [lrange [dict get $spine $botnet] 1 end] {
-    if {abs($xs - $x) < $side / 2 - 1} {
-      via 4 $xs $yb
-      lappend pins [list $botnet $xs $yb]
-    }
-  }
+  rect metal6 $x [expr {$y - 1}] [expr {$xt + $s * 1}] [expr {$y + 1}]
+  via 5 $xt $y
+  rect metal5 [expr {$xt - 0.65}] [expr {$y - 1.6}] [expr {$xt + 0.65}] [expr {$y + 0.65}]
+  via 4 $xt [expr {$y - 1.3}]
+  rect metal5 $x [expr {$y - 0.5}] [expr {$xb - $s * 0.15}] [expr {$y + 0.5}]
+  via 4 $xb $y
+  lappend pins [list $topnet $xt [expr {$y - 1.3}]] [list $botnet $xb $y]
 }
 
 # metal4 spines join every track of a net
@@ -406,8 +373,7 @@ proc spines {extra} {
 }
 
 proc conveyor {cell soft} {
-  global devices soft_devices resistors soft_resistors caps soft_caps table top routes spine ports pins capsize current
-  set current $cell
+  global devices soft_devices resistors soft_resistors caps soft_caps table top routes spine ports pins capsize
   set table {}
   set list $devices
   set res $resistors
@@ -425,44 +391,29 @@ proc conveyor {cell soft} {
   set routes {}
   set pins {}
 
-  # pmos: tails in two rows of half their fingers each, the reference and
-  # its mirrors, inputs with the output tail and its diode, outputs
-  foreach row {1 2} {
-    band p [list [list 0 [abba XMPAY XMPBY 6]] [list + [abba XMPAX XMPBX 6]]]
-  }
-  band p [list [list 0 [concat [abba XMB XMR] [rep XMRN]]]]
-  band p [list [list 0 [abba XPY1 XPY2]] [list + [concat [rep XMPO] [rep XMBO]]]]
-  set groups [list [list 0 [abba XPX1 XPX2]] [list + [abba XM15 XM16]]]
-  if {$soft} {lappend groups [list + [abba XPC1 XPC2]]}
-  band p $groups
+  # pmos: compressor loads, bias mirrors, input pairs and output pair
+  if {$soft} {band p [list [list 32 [abba XPC1 XPC2]]]}
+  band p [list [list 0 [concat [abba XMPAY XMPBY] [abba XMR XMB] [abba XMPAX XMPBX]]] [list 32 [rep XMPO]]]
+  band p [list [list 0 [abba XPY1 XPY2]] [list 68 [abba XM15 XM16]]]
+  band p [list [list 0 [abba XPX1 XPX2]]]
 
-  # resistors and caps between the rows; the low-pass cap hangs below the
-  # resistors, right of every spine it would cover
-  set ytop $top
+  # resistors and the miller cap between the rows
   set y [resband 0 $res]
   if {$soft} {
-    mim XCC 48 [expr {$y + 7}]
-    mim XCD1 48 [expr {$y - 7}]
-    set yc [expr {$ytop - 0.4 - 29}]
-    mim XCLP 115 $yc
-    set top [expr {min($top, $yc - 29 - 1.0)}]
+    mim XCC [expr {$y + 7}]
+    mim XCD1 [expr {$y - 7}]
   } else {
-    mim XCC 48 $y
+    mim XCC $y
   }
 
-  # nmos: inputs and outputs, the output tail and its diode, the reference
-  # mirrors, then the tails
-  set groups [list [list 0 [abba XNX1 XNX2]] [list + [abba XNY1 XNY2]] [list + [abba XM13 XM14]]]
-  if {$soft} {lappend groups [list + [abba XMN1 XMN2]]}
-  band n $groups
+  # nmos: input pairs, output pair, bias mirrors, then the compressor
+  band n [list [list 30 [abba XNX1 XNX2]] [list 68 [abba XM13 XM14]]]
+  band n [list [list 30 [abba XNY1 XNY2]]]
+  band n [list [list 0 [concat [abba XMNAY XMNBY] [rep XMNR] [abba XMNAX XMNBX]]] [list 32 [rep XMNO]]]
   if {$soft} {
-    band n [list [list 0 [concat [rep XMNO] [rep XMNRO]]] [list + [abba XMP1 XMP2]]]
-    band n [list [list 0 [concat [rep XMNR] [rep XMRO]]] [list + [concat [rep XMTN] [rep XMTP]]]]
-  } else {
-    band n [list [list 0 [concat [rep XMNO] [rep XMNRO]]] [list + [concat [rep XMNR] [rep XMRO]]]]
-  }
-  foreach row {1 2} {
-    band n [list [list 0 [abba XMNAY XMNBY 6]] [list + [abba XMNAX XMNBX 6]]]
+    band n [list [list 0 [abba XMN1 XMN2]] [list 32 [abba XMP1 XMP2]]]
+    band n [list [list 0 [concat [rep XMTN] [rep XMTP]]]]
+    mim XCLP [expr {$top - 31}] {} -3.5
   }
 
   spines $pins
@@ -482,18 +433,14 @@ proc conveyor {cell soft} {
 set spine {
   vdd -1.5 vss -2.5
   spay 2 spby 3 spax 4 spbx 5 snay 6 snby 7 snax 8 snbx 9
-  ib 20 nr 21 y 30 xs 31 nro 46 q 55 ref 57 sno 59 x 66 spo 72
-  z 80 zh 82 zlp 84 sn 90 sp 95 ibo 100
+  ib 20 nr 21 y 30 xs 31 ref 33 q 64.5 x 76 spo 80 sno 80 z 84
+  sn 12 sp 45 zh 72 zlp 88
 }
 # start from an empty folder, as stale .mag files would be read back
 file mkdir build/layout
 cd build/layout
 file delete {*}[glob -nocomplain *.mag *.gds]
 conveyor iccii 0
-
-# in iccii_soft, ref also feeds the compressor at the right; a second spine
-# there, joined to the first through the bottom plate of XCLP, keeps its
-# drain tracks short
-dict lappend spine ref 112
+dict lappend spine ref -3.5
 conveyor iccii_soft 1
 quit -noprompt
