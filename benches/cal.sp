@@ -2,6 +2,11 @@ cal: whole circuit with the calibration logic acting
 .include cells/oscillator.sp
 .include cells/quadosc.sp
 
+* 1 pS from every node to ground. At ss and -40 C the operating point at vdd = 0 leaves
+* nodes below pivtol, and Sparse keeps a matrix order with six times the fill-in for the
+* whole run, which doubles its time
+.option rshunt=1e12
+
 .param tramp=2u ten=3u trst=4u
 .csparam trst={trst}
 
