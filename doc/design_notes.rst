@@ -307,3 +307,138 @@ well, and the ``cal`` bench stopped at once: the vvp runtime that d_cosim loads 
 Icarus 13 installed beside ngspice, and it refuses a file compiled by version 12. The Makefile
 now compiles the logic for d_cosim with the ``iverilog`` in ngspice's own folder. The logic's
 own testbench still runs with whichever ``iverilog`` and ``vvp`` come first, as a pair.
+
+Matrix order of the cal run at slow
+-----------------------------------
+
+The ``cal`` run took more than twice the CPU time at slow that it took at tt, for the same work.
+ngspice's statistics (``rusage all``) of the whole run read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Accepted points
+     - Rejected points
+     - Newton iterations
+     - Load time
+     - Factor time
+     - Fill-in
+     - CPU time
+   * - tt
+     - 136,337
+     - 7,954
+     - 352,291
+     - 579 s
+     - 72 s
+     - 2,156
+     - 717 s
+   * - slow
+     - 136,801
+     - 8,409
+     - 345,530
+     - 687 s
+     - 759 s
+     - 13,114
+     - 1,568 s
+
+The LU factorization took ten times longer at slow, because its matrix had six times the
+fill-in. The bench starts from an operating point at vdd = 0 V, where the nodes that reach a
+supply only through MOS channels see nothing but the leakage of devices at zero bias. At ss and
+−40 C that conductance falls below the absolute pivot threshold of ngspice (``pivtol``,
+1e-13 S): a shunt of 0.1 pS on every node restored the order of tt, and one of 0.01 pS did not.
+Sparse 1.3 orders the matrix during that operating point and keeps the order for the whole run,
+because no later pivot turns singular (the fill-in after the operating point, after 10 ns and
+at the end of the run is the same). At tt the leakage is larger and the order is good. Bleed
+resistors on the nodes of one block at a time (the comparator, the level shifters, the bias
+or the conveyors) each removed only a part of the fill-in, so no single node or block is the
+cause. A run started with both supplies up was worse (36,910 fill-in entries after 0.5 us).
+
+The ``cal`` deck sets ``rshunt=1e12``, 1 pS from every node to ground, which keeps every
+diagonal above ``pivtol`` at the operating point. It is far below any conductance that the
+circuit relies on (the comparator's 1 pF hold capacitors would droop 1 uV in a clock period).
+The run then orders the matrix as at tt, and its figures do not move:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rshunt
+     - Fill-in
+     - CPU time
+     - Code
+     - Amplitude
+     - Frequency error
+     - THD
+     - Quadrature error
+   * - tt
+     - none
+     - 2,156
+     - 717 s
+     - 8
+     - 211.65 mV
+     - −2.875 %
+     - −51.01 dBc
+     - −0.80 degrees
+   * - tt
+     - 1e12
+     - 2,194
+     - 736 s
+     - 8
+     - 211.65 mV
+     - −2.875 %
+     - −51.01 dBc
+     - −0.80 degrees
+   * - slow
+     - none
+     - 13,114
+     - 1,568 s
+     - 4
+     - 212.34 mV
+     - −4.131 %
+     - −47.79 dBc
+     - 0.005 degrees
+   * - slow
+     - 1e12
+     - 2,198
+     - 709 s
+     - 4
+     - 212.34 mV
+     - −4.131 %
+     - −47.79 dBc
+     - 0.005 degrees
+
+Calibration ends at 178 us in all four runs.
+
+The strobe is the only clock activity that costs time. Copies of the deck that stopped the run
+around every clock edge to read the statistics show it. Each of the 80 strobe edges of a run
+takes about 310 accepted and 90 rejected points and 1,240 iterations within 150 ns, against
+88 accepted points for a clock edge without strobe, at both corners. The strobe edges hold 90 %
+of the rejected points and take 26 % of the CPU time at tt. In a deck of the strobe's level shifter, the comparator
+and ``lvldn`` alone, with ideal inputs, one edge costs about 106 extra points and 43 rejected
+ones. Most fall in a few nanoseconds, where the inverter chain of the comparator's clock
+(``clkb``, ``clkd``, ``sample``, ``hold`` and their delayed copies) switches in sequence and
+the reset pulls ``dp`` and ``dm`` down at about 30 V/ns. The rest of the cost of an edge in
+the whole circuit was not split further.
+
+Supply order on the degenerated conveyors
+-----------------------------------------
+
+``make supply_order CORNER=tt`` on revision 88d0cab fails, and the oscillator never starts.
+The deck still names ``xq.clk_hv``, which the analog top no longer has since the comparator
+takes the strobe, so two of its measures fail. It also gives d_cosim six outputs where the
+logic now has seven (ngspice warns of the mismatch), and drives the strobe input from the
+clock. These faults of the deck do not explain the failure of the circuit, which a copy of the
+deck that saves the internal nodes shows.
+
+en rises at vdd = 1.65 V, and 5 us later ``mid`` sits 0.40 V above half of vdd, v1 0.96 V
+below ``tap`` and v2 0.64 V below ``mid``, while the clamps still hold them. The X nodes of
+cc_a and cc_c are near the upper rail before the release (2.24 and 2.27 V at vdd = 2.54 V,
+with their Y inputs near 0.8 V), so the followers have already left their loops. When
+bias-good releases the clamps at vdd = 2.54 V (270.9 us after en), v1 falls to 20 mV within
+0.2 us and the circuit settles in a second DC state: at vdd = 3.3 V, v1 sits at 0.29 V, v2 at
+0.94 V, ``mid`` at 2.39 V, and xa and xc at 3.03 and 3.07 V. It is still there at the end of
+the run, 50 us after vdd reached 3.3 V, with a swing of 15.8 mV. The conveyors started at a low
+supply fall into a latched state that holds at the full supply, and the clamps, whose gates sit
+on the partial supply, cannot prevent it. Keeping the conveyors' bias off until bias-good, or
+clamps that hold at 1.65 V, would keep the conveyors out of that state, and neither is done.
