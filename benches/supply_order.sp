@@ -26,7 +26,7 @@ rib ib_src ibias 1meg
 vvref vref_src 0 0.2
 rvref vref_src vref 1k
 
-xq vdd 0 vddd en clk ibias vref v1 v2 code0 code1 code2 code3 code4 cmp bgood quadosc
+xq vdd 0 vddd en strobe ibias vref v1 v2 code0 code1 code2 code3 code4 cmp bgood quadosc
 
 * front end buffer gates
 cl1 v1 0 0.1p
@@ -35,21 +35,22 @@ cl2 v2 0 0.1p
 * calibration logic, as in the cal bench
 ain [clk rst_n en bgood cmp] [dclk drst den dbgood dcmp] inbridge
 .model inbridge adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p
-alogic [dclk drst den dbgood dcmp] [dc4 dc3 dc2 dc1 dc0 ddone] cal
+alogic [dclk drst den dbgood dcmp] [dc4 dc3 dc2 dc1 dc0 ddone dstrobe] cal
 .model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/quadosc_cal.vvp"] queue_size=1024
-aout [dc0 dc1 dc2 dc3 dc4 ddone] [lc0 lc1 lc2 lc3 lc4 done] outbridge
+aout [dc0 dc1 dc2 dc3 dc4 ddone dstrobe] [lc0 lc1 lc2 lc3 lc4 done lstrobe] outbridge
 .model outbridge dac_bridge out_low=0 out_high={vddd} t_rise=150p t_fall=150p
 rc0 lc0 code0 500
 rc1 lc1 code1 500
 rc2 lc2 code2 500
 rc3 lc3 code3 500
 rc4 lc4 code4 500
+rstrobe lstrobe strobe 100
 ccmp cmp 0 5f
 cbg bgood 0 5f
 cdone done 0 5f
 
 .control
-save v(vdd) v(vddd) v(v1) v(v2) v(bgood) v(xq.mid) v(xq.tap) v(xq.run) v(xq.en_hv) v(xq.clk_hv)
+save v(vdd) v(vddd) v(v1) v(v2) v(bgood) v(xq.mid) v(xq.tap) v(xq.run) v(xq.en_hv) v(xq.strobe_hv)
 + v(xq.d0) v(xq.d1) v(xq.d2) v(xq.d3) v(xq.d4)
 * one step limit for the whole run: 20 ns lets the quiet ramp pass quickly,
 * and the oscillator's own error control takes shorter steps once it runs
@@ -64,9 +65,9 @@ meas tran trun when runhalf=0 rise=1 from=10u
 
 * shifter outputs before their inputs
 meas tran en_early max v(xq.en_hv) from=0 to=520u
-meas tran clk_early max v(xq.clk_hv) from=0 to=1030u
+meas tran strobe_early max v(xq.strobe_hv) from=0 to=1030u
 meas tran en_awake max v(xq.en_hv) from=330u to=520u
-meas tran clk_awake max v(xq.clk_hv) from=330u to=1030u
+meas tran strobe_awake max v(xq.strobe_hv) from=330u to=1030u
 meas tran c0e max v(xq.d0) from=0 to=1040u
 meas tran c1e max v(xq.d1) from=0 to=1040u
 meas tran c2e max v(xq.d2) from=0 to=1040u
@@ -78,10 +79,10 @@ let code_early = (c2e gt code_early)*c2e + (c2e le code_early)*code_early
 let code_early = (c3e gt code_early)*c3e + (c3e le code_early)*code_early
 let code_early = (c4e gt code_early)*c4e + (c4e le code_early)*code_early
 let en_hv_early_v = en_early
-let clk_hv_early_v = clk_early
+let strobe_hv_early_v = strobe_early
 let code_hv_max_v = code_early
 let en_hv_awake_v = en_awake
-let clk_hv_awake_v = clk_awake
+let strobe_hv_awake_v = strobe_awake
 
 * clamps before en, and from en until run
 let dv2 = abs(v(v2) - v(xq.mid))
@@ -112,10 +113,10 @@ echo "bgood_vdd_v = $&bgood_vdd_v"
 echo "bgood_after_en_us = $&bgood_after_en_us"
 echo "run_after_en_us = $&run_after_en_us"
 echo "en_hv_early_v = $&en_hv_early_v"
-echo "clk_hv_early_v = $&clk_hv_early_v"
+echo "strobe_hv_early_v = $&strobe_hv_early_v"
 echo "code_hv_max_v = $&code_hv_max_v"
 echo "en_hv_awake_v = $&en_hv_awake_v"
-echo "clk_hv_awake_v = $&clk_hv_awake_v"
+echo "strobe_hv_awake_v = $&strobe_hv_awake_v"
 echo "clamp_v2_mv = $&clamp_v2_mv"
 echo "clamp_v1_mv = $&clamp_v1_mv"
 echo "clamp_en_v2_mv = $&clamp_en_v2_mv"
