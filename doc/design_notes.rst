@@ -442,3 +442,79 @@ the run, 50 us after vdd reached 3.3 V, with a swing of 15.8 mV. The conveyors s
 supply fall into a latched state that holds at the full supply, and the clamps, whose gates sit
 on the partial supply, cannot prevent it. Keeping the conveyors' bias off until bias-good, or
 clamps that hold at 1.65 V, would keep the conveyors out of that state, and neither is done.
+
+Offsets of the split-tail stages
+--------------------------------
+
+With a tail on each side of the degeneration resistor, any difference between the PMOS and NMOS
+tail currents of a stage has to be returned by the pair, so it appears at the input as that
+difference times about 16 kOhm. A deck of one ``iccii`` (Y on ``mid``, X on R1, bias from
+``bias``) read 15.6 mV of X offset for each microampere forced into the gain node, and
+−18, −32 and −7.5 mV of offset without mismatch at tt, slow and fast. Over 12 mismatch seeds at
+slow the offset's standard deviation was 21.7 mV. Most of it comes from the short reference
+mirror (MB, MR and MNR, 1 um long, 3 um² for MNR) and from the tails' drain voltages, which sit
+0.3 to 0.5 V below those of the diodes.
+
+Two changes were tried against ``mismatch_margin``. Neither is kept.
+
+1. Reference and input tails 4 um long at the same W/L, the n tails 1.3 % wider to cancel the
+   systematic part, and the output tails and compressor sources mirrored from their own 1 um
+   diodes (10 uA in ``iccii``, 20 uA in ``iccii_soft``), so that their ratios still hold at every
+   corner. One conveyor's offset fell to 2, −5 and 9 mV without mismatch and to 8.5 mV one sigma
+   at slow. In the ``mc`` run at slow on the schematics, 10 of the 20 seeds could not be read
+   (their code-0 swing reached 436 to 666 mV and the step to code 8 kicked v2 past the 20 mV
+   window), against 2 before. The gain over ±0.45 V at slow also fell to 17 % from 8.8 %, as the
+   long tails need more headroom.
+2. The same change in ``iccii`` alone, ``iccii_soft`` as before. 16 of 20 seeds read 7.6 to
+   14.3 (15 of them at 10 or more), and 4 could not be read.
+
+A third attempt would have to take the compressor's sources into account, which set the
+threshold more strongly than the conveyors' offsets do.
+
+Extraction finger by finger
+---------------------------
+
+Magic extracts each finger of a transistor as a device of its own, 218 devices for ``iccii``
+and 352 for ``iccii_soft`` against 37 and 48 in their schematics. The ``cal`` run at tt on that
+netlist did not finish in its 30 min. ``tools/merge_fingers.py`` merges the fingers that share
+their nets, length and finger width into one device with their count as ng, their widths and
+junction areas summed, and keeps every extracted capacitor. The benches of the oscillator
+simulate that netlist. The core's own phase-margin bench still reads Magic's netlist as it is.
+
+The two are not the same model. In a deck of one ``iccii`` at tt, the Y to X lag at 4 MHz reads
+4.93 degrees on the schematic, 4.97 degrees on the finger-by-finger extraction and
+5.56 degrees on the merged one. A 20 um wide device read 5 % less gate capacitance at 4 MHz as
+one device of four fingers than as four devices in parallel, so the finger-by-finger netlist
+hides most of the wiring's lag behind the smaller gate capacitance of its one-finger devices.
+
+Wiring on the gain node
+-----------------------
+
+The drawn ``iccii`` carries 73 fF on its gain node q (the schematics estimated 4.5 fF), 17 fF
+of it coupling to ref inside the interleaved input pairs. Removing q's capacitors from the
+merged netlist took the Y to X lag back from 5.56 to 5.00 degrees. With the drawn core and
+0.3 pF beside R3, the ``mc`` bench read the threshold at 18.4 (tt) and 16.1 (slow), and the
+swing at code 0 ran away to 1.0 V at fast. Cl3 is now 1.2 pF: 1.0 pF gave 14.3 at tt with a
+code-0 swing of 517 mV at fast, and 1.6 pF gave 10.8, 8.8 and 11.8 at tt, slow and fast.
+At 1.2 pF the bench reads 13.1 at tt and 11.0 at slow. At fast the step from code 31 to code 8
+kicks v2 to 47 mV and leaves a 20 mV swing, so the growth window at code 8 closes after 1.5
+periods and the threshold cannot be read there.
+
+Drawing the conveyors
+---------------------
+
+- KLayout's deck asks for 0.62 um of NWell around a thick-oxide ntap (NW.e1), 20 places at a
+  0.5 um margin. The rings keep 0.7 um.
+- The MIM generator's Metal5 bottom plate reaches 0.6 um past the MIM, so the landing of the
+  TopMetal1 via merged with it and put x and q of XCC on one net, which drc could not see. The
+  cap is now reached from two Metal4 columns at least 2 um from the plate.
+- lvs drops a dummy only when every terminal sits on one net. End dummies with their gates on
+  the rail counted as 12 extra devices until each gate was tied to its outer strip.
+- Magic writes rppd without EXTBlock, and left out pSD of an rppd cell that an earlier top cell
+  of the same run had already written. ``tools/extblock.py`` adds both to the GDS, over
+  GatPoly and the resistor body grown by 0.18 um as the kit's PCell draws them.
+- A second run of the script read back the .mag files of the first and wrote an empty GDS
+  ("Can't place a cell on an exact copy of itself"). The script empties ``build/layout`` first.
+- XCLP's bottom plate sits on ref (``XCLP zlp ref``, top plate first), and adds 45 fF to ref,
+  which the whole core shares. Its top plate on ref would move that charge to zlp, which
+  already carries the 5 pF. Not changed yet.

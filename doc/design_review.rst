@@ -171,7 +171,7 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
    * - 24
      - The tails' difference current left through the reference pins and moved ``mid`` by +114 mV at slow, and the detector bench drove xa and ``mid`` from ideal sources.
      - serious
-     - The input stages now drain into the rails, so their reference pins carry no tail current. The conveyors' X offsets still reach ``mid`` through the Z outputs and R2, and the offset stays open. The detector is read with the real cc_a, ``midgen`` and ``bias``.
+     - The input stages now drain into the rails, so their reference pins carry no tail current. The conveyors' X offsets still reach ``mid`` through the Z outputs and R2, and the offset stays open. Long-channel tails and reference cut the X offset of one conveyor from 21 to 8.5 mV (one sigma, slow) but spread the seeds' thresholds, and were taken back (design notes, "Offsets of the split-tail stages"). The detector is read with the real cc_a, ``midgen`` and ``bias``.
      - own rows ``mid_offset`` and ``peakreal_threshold``
    * - 25
      - The ``stab`` and ``conveyor`` benches fed ideal bias currents and a 260 Ohm ``mid``, held R4 at code 0, left the detector off and kept a drifted copy of the passives.
@@ -186,7 +186,7 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
    * - 27
      - The ``cal`` run at slow ran past its 30 min limit, so four rows had no slow figure, while the comparator's decision is used in 8 of every 32 cycles.
      - serious
-     - The logic strobes the comparator through a latch-based clock gate in the deciding cycles only, and the ``startup`` and ``mc`` benches hold the strobe low.
+     - The logic strobes the comparator through a latch-based clock gate in the deciding cycles only, and the ``startup`` and ``mc`` benches hold the strobe low. The rest of the excess at slow was the sparse matrix's order, taken at an operating point where leakage sat below the pivot threshold; the ``cal`` deck's 1 pS shunt on every node keeps the order of tt and halves the run at slow.
      - CPU time of each bench in the README, ``cal`` under 20 min a corner
    * - 28
      - The leaf schematics were typed out by a script from device lists, with a label on every pin and no wires.
@@ -201,7 +201,7 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
    * - 30
      - The supply order with vddd first and a 1 ms vdd ramp was never run on the whole circuit, and the logic bench never dropped bias-good alone.
      - minor
-     - The whole-circuit run with vddd first and a 1 ms vdd ramp is a make target. bias-good and the clamp release come at vdd = 2.54 V at tt and the oscillator starts 0.42 us later, but the conveyors kick v1 and v2 by up to 0.9 V while the clamps hold (open). The logic bench drops bias-good alone in mid-search and after done.
+     - The whole-circuit run with vddd first and a 1 ms vdd ramp is a make target. On the split-tail conveyors it fails at tt: with en high from vdd = 1.65 V, the conveyors leave their loops under the clamps, and at the release (vdd = 2.54 V) the oscillator falls into a second DC state that holds at 3.3 V (open, own row ``supply_order_latch``). The logic bench drops bias-good alone in mid-search and after done.
      - ``make supply_order`` (recorded in ``doc/crossings.rst``), ``tests/test_logic.py``
    * - 31
      - ``mid`` rippled 12 to 41 mV at the corners against 2 mV.
