@@ -483,9 +483,11 @@ simulate that netlist. The core's own phase-margin bench still reads Magic's net
 
 The two are not the same model. In a deck of one ``iccii`` at tt, the Y to X lag at 4 MHz reads
 4.93 degrees on the schematic, 4.97 degrees on the finger-by-finger extraction and
-5.56 degrees on the merged one. A 20 um wide device read 5 % less gate capacitance at 4 MHz as
-one device of four fingers than as four devices in parallel, so the finger-by-finger netlist
-hides most of the wiring's lag behind the smaller gate capacitance of its one-finger devices.
+5.56 degrees on the merged one. PSP treats one device of several fingers differently from the
+same fingers as devices of their own: a 20 um wide NMOS read 5 % less gate capacitance and three
+times the real part of its gate admittance at 4 MHz as one device of four fingers. Why the
+finger-by-finger netlist ends up with almost the schematic's lag was not found. The merged
+netlist is the one that models the devices as their schematics do.
 
 Wiring on the gain node
 -----------------------
