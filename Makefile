@@ -29,17 +29,16 @@ build/xschem/%.spice: cells/%.sch
 # the conveyor core, drawn by one Magic script; Magic leaves EXTBlock out of
 # rppd, so it is added to each GDS afterwards
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_CELLS := iccii iccii_soft
 
 layout: build/layout/ready
 
-build/layout/ready: layout/conveyor.tcl tools/extblock.py
+build/layout/ready: layout/conveyor.tcl tools/extblock.py $(PYTHON_READY)
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/conveyor.tcl </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 	@for cell in $(LAYOUT_CELLS); do \
 	  test -s build/layout/$$cell.gds || { cat build/layout/magic.log; echo "no GDS for $$cell"; exit 1; }; \
-	  $(KLAYOUT_PYTHON) tools/extblock.py build/layout/$$cell.gds || exit 1; \
+	  python3 tools/extblock.py build/layout/$$cell.gds || exit 1; \
 	done
 	touch $@
 
@@ -54,7 +53,7 @@ build/merged/ready: build/layout/ready $(NETLISTS) tools/merge_fingers.py
 	touch $@
 
 layout_png: layout
-	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) tools/plot_layout.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
+	for cell in $(LAYOUT_CELLS); do python3 tools/plot_layout.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
 venv: $(PYTHON_READY)
 
