@@ -51,21 +51,22 @@ deck of the section below at one corner (``CORNER=tt`` by default).
 Results
 -------
 
-The tables come from one ``make crossings`` run on revision a03dd03, with the schematic
-netlists and estimated wire loads, two runs at a time beside a whole CI run. It took 15 min of wall time. A
-solver stop is an ngspice "timestep too small", and its run gives no figures.
+The tables come from one ``make crossings`` run on revision 3bdb14a, with the drawn conveyors
+(their extraction with each transistor's fingers merged) and the schematics of the other
+cells, two runs at a time beside other simulations. A solver stop is an ngspice "timestep too
+small", and its run gives no figures.
 
 The ladder is monotonic with a DNL of at most 0.07 LSB at every crossing. The level shifter's
 output stays below 0.5 uV while vddd is absent, with its latch started in the state that drives
-the output high. Every follower loop keeps at least 62 degrees, and the bias starts within
+the output high. Every follower loop keeps at least 61 degrees, and the bias starts within
 0.04 us.
 
 The following fail at the crossings and are listed in ``signoff/pending``:
 
 - At ``hot_low`` (ff, 85 C, 3.0 V) and ``slow_bcs`` (ss, −40 C, bcs passives) the swing at
-  code 0 runs away to 986 and 846 mV. The threshold code is higher there, and the excess gain
+  code 0 runs away to 1023 and 895 mV. The threshold code is higher there, and the excess gain
   at code 0 passes the compressor's largest conductance, which it reaches near 0.5 V.
-- ``mid`` ripples 10.7 to 113 mV at code 0 against 2 mV, and sits up to 96 mV off half of vdd.
+- ``mid`` ripples 12 to 135 mV at code 0 against 2 mV, and sits up to 96 mV off half of vdd.
 - ``peakdet`` stops on "timestep too small" at ``hot_low`` and ``slow_bcs`` (node ``mid``), and
   reads −10.7 mV at ``fast_wcs`` against ±10 mV.
 - The conveyor's Y→X gain over ±0.45 V and its X→Z gain at ``mid`` miss their budgets at some
@@ -78,28 +79,28 @@ startup
 figure                cold_high   hot_low     slow_bcs    fast_wcs
 ====================  ==========  ==========  ==========  ==========
 run                   ok          ok          ok          ok
-vhigh                 0.29426     0.96007     0.77747     0.37446
-vlow                  -0.30034    -1.0124     -0.91377    -0.39017
+vhigh                 0.27449     0.99787     0.81586     0.3494
+vlow                  -0.28032    -1.0487     -0.97438    -0.36482
 trun                  1.0648e-05  1.0851e-05  1.068e-05   1.0832e-05
-tup                   1.2855e-05  1.5198e-05  1.455e-05   1.3705e-05
-tdown                 1.27e-05    1.5058e-05  1.4119e-05  1.3235e-05
-isup                  -0.0017723  -0.003141   -0.0022583  -0.0023914
-mid_pp                0.01065     0.11292     0.067732    0.014372
-cycle_start           4.5219e-05  4.517e-05   4.5162e-05  4.5135e-05
-cycle_stop            4.9896e-05  4.9834e-05  4.9748e-05  4.9907e-05
-mid_dc                0.0062696   0.039173    0.082736    -0.096289
-x_dc_a                -0.011384   -0.0043734  0.0095399   -0.0091045
-x_dc_b                -0.011407   0.012807    0.056177    -0.0090687
-x_dc_c                -0.011489   0.0031264   0.067246    -0.0092031
-t90_us                2.6995      5.0576      4.1192      3.2354
-amp_init_mv           297.3       986.23      845.62      382.32
-idd_ma                1.7723      3.141       2.2583      2.3914
-mid_ripple_mv         10.65       112.92      67.732      14.372
-mid_offset_mv         6.2696      39.173      82.736      96.289
-mid_offset_signed_mv  6.2696      39.173      82.736      -96.289
-x_offset_a_mv         -11.384     -4.3734     9.5399      -9.1045
-x_offset_b_mv         -11.407     12.807      56.177      -9.0687
-x_offset_c_mv         -11.489     3.1264      67.246      -9.2031
+tup                   1.2861e-05  1.4331e-05  1.39e-05    1.3714e-05
+tdown                 1.2706e-05  1.4176e-05  1.3728e-05  1.3549e-05
+isup                  -0.0017723  -0.0031383  -0.0022571  -0.0023914
+mid_pp                0.012043    0.13503     0.083491    0.015905
+cycle_start           4.5271e-05  4.5011e-05  4.529e-05   4.5181e-05
+cycle_stop            4.9956e-05  4.988e-05   4.9871e-05  4.996e-05
+mid_dc                0.0067711   0.039597    0.082257    -0.095812
+x_dc_a                -0.011317   -0.0050415  0.0026352   -0.008904
+x_dc_b                -0.011328   0.013467    0.057508    -0.0088655
+x_dc_c                -0.01141    0.002384    0.061676    -0.0089874
+t90_us                2.7064      4.1759      3.7281      3.5486
+amp_init_mv           277.41      1023.3      895.12      357.11
+idd_ma                1.7723      3.1383      2.2571      2.3914
+mid_ripple_mv         12.043      135.03      83.491      15.905
+mid_offset_mv         6.7711      39.597      82.257      95.812
+mid_offset_signed_mv  6.7711      39.597      82.257      -95.812
+x_offset_a_mv         -11.317     -5.0415     2.6352      -8.904
+x_offset_b_mv         -11.328     13.467      57.508      -8.8655
+x_offset_c_mv         -11.41      2.384       61.676      -8.9874
 ====================  ==========  ==========  ==========  ==========
 
 stab
@@ -109,23 +110,23 @@ stab
 figure                 cold_high  hot_low  slow_bcs  fast_wcs
 =====================  =========  =======  ========  ========
 run                    ok         ok       ok        ok
-code_0_mid_offset_mv   9.1916     57.599   103.61    -93.56
-code_31_mid_offset_mv  9.2624     57.719   103.73    -93.51
-fu_a_code0_mhz         19.965     25.013   25.343    19.741
-pm_a_code0_deg         62.49      62.963   62.647    62.569
-fu_a_code31_mhz        21.849     28.189   28.44     21.616
-pm_a_code31_deg        62.101     62.999   62.551    62.283
-pm_a_deg               62.101     62.963   62.551    62.283
-fu_b_code0_mhz         27.043     34.119   34.597    26.607
-pm_b_code0_deg         65.004     63.757   63.34     65.081
-fu_b_code31_mhz        26.933     33.974   34.449    26.497
-pm_b_code31_deg        64.949     63.611   63.183    65.034
-pm_b_deg               64.949     63.611   63.183    65.034
-fu_c_code0_mhz         37.8       46.683   47.49     37.128
-pm_c_code0_deg         74.264     74.627   74.561    74.156
-fu_c_code31_mhz        37.789     46.608   47.441    37.102
-pm_c_code31_deg        74.052     74.368   74.275    73.969
-pm_c_deg               74.052     74.368   74.275    73.969
+code_0_mid_offset_mv   9.1904     57.596   103.61    -93.56
+code_31_mid_offset_mv  9.2614     57.717   103.73    -93.509
+fu_a_code0_mhz         17.505     21.547   21.701    17.388
+pm_a_code0_deg         61.845     62.106   61.619    62.083
+fu_a_code31_mhz        19.279     24.529   24.607    19.155
+pm_a_code31_deg        62.087     63.023   62.398    62.425
+pm_a_deg               61.845     62.106   61.619    62.083
+fu_b_code0_mhz         23.941     30.037   30.31     23.635
+pm_b_code0_deg         63.749     62.85    62.222    64.013
+fu_b_code31_mhz        23.818     29.865   30.137    23.512
+pm_b_code31_deg        63.536     62.529   61.881    63.812
+pm_b_deg               63.536     62.529   61.881    63.812
+fu_c_code0_mhz         30.414     37.603   38.031    29.991
+pm_c_code0_deg         67.688     68.475   68.019    67.886
+fu_c_code31_mhz        30.481     37.639   38.095    30.041
+pm_c_code31_deg        67.284     67.941   67.471    67.5
+pm_c_deg               67.284     67.941   67.471    67.5
 =====================  =========  =======  ========  ========
 
 bias
@@ -225,40 +226,40 @@ conveyor
 figure                cold_high    hot_low      slow_bcs     fast_wcs
 ====================  ===========  ===========  ===========  ===========
 run                   ok           ok           ok           ok
-idd_ua                455.288      842.51       598.892      622.813
-idd_soft_ua           723.097      1345.23      956.78       987.67
-vos_mv                -11.5138     -30.2536     -35.7244     1.082
-vos_soft_mv           -11.5121     -30.2432     -35.7121     1.07982
-gyx_4m                0.99978      1.0113       1.0075       0.99946
-phyx_4m               174.42       175.51       175.64       174.34
-gxz_4m                0.98901      0.9637       0.97208      0.98887
-phxz_4m               -178.95      -179.15      -179.19      -178.9
-gxz_soft_4m           0.92759      0.88627      0.90368      0.92566
-phxz_soft_4m          179.83       180.25       180.12       179.91
-phyx_soft_4m          172.01       173.67       173.87       171.88
-a1                    1.2036e-10   1.478e-10    1.4844e-10   1.2248e-10
-a2                    -2.1369e-11  -1.8364e-11  -1.984e-11   -2.0357e-11
-a3                    -1.4176e-10  -1.7265e-10  -1.7541e-10  -1.3919e-10
-a4                    2.1047e-11   2.0236e-11   2.0081e-11   2.0886e-11
-a5                    1.363e-10    1.6015e-10   1.6386e-10   1.3375e-10
-a6                    -1.1527e-11  -1.0965e-11  -1.0999e-11  -1.1362e-11
-a7                    -1.3757e-10  -1.6566e-10  -1.6823e-10  -1.3498e-10
-a8                    1.4204e-11   1.3864e-11   1.3727e-11   1.411e-11
-b1                    2.1061e-10   2.6263e-10   2.5804e-10   2.15e-10
-b2                    -4.8001e-11  -4.3569e-11  -4.8561e-11  -4.5166e-11
-b3                    -2.817e-10   -3.4227e-10  -3.4728e-10  -2.7676e-10
-b4                    4.3374e-11   4.1809e-11   4.2097e-11   4.247e-11
-comp_plain_pct        1.09411      3.43653      2.70206      1.09944
-comp_soft_pct         14.7049      14.3234      15.179       11.7843
-comp_soft_2x_pct      24.2118      22.7943      24.9413      21.5371
-gain_yx               0.99789      1.00014      0.998755     0.997553
-gain_yx_err_pct       1.13796      6.87662      15.4854      0.441234
-gain_xz               0.988699     0.964098     0.972199     0.988484
-gain_xz_err_pct       1.2187       1.29593      2.33064      0.391558
-soft_gain_yx          0.997757     0.999817     0.998552     0.99739
-soft_gain_yx_err_pct  1.14182      6.43448      14.7397      0.458276
-rx_ohm                5.10501      4.49981      4.17533      5.7462
-soft_rx_ohm           4.88039      4.32882      3.98425      5.49944
+idd_ua                455.287      842.507      598.888      622.812
+idd_soft_ua           723.095      1345.23      956.776      987.669
+vos_mv                -11.5385     -30.4046     -35.9362     1.12663
+vos_soft_mv           -11.5368     -30.3941     -35.9239     1.12444
+gyx_4m                0.99941      1.0111       1.0073       0.99907
+phyx_4m               173.85       175.02       175.14       173.78
+gxz_4m                0.98917      0.9638       0.97217      0.98904
+phxz_4m               -178.67      -178.91      -178.95      -178.62
+gxz_soft_4m           0.93231      0.89008      0.90732      0.93061
+phxz_soft_4m          179.94       -179.62      180.22       180.04
+phyx_soft_4m          171.13       172.92       173.12       171
+a1                    1.2054e-10   1.4812e-10   1.4869e-10   1.2272e-10
+a2                    -2.3436e-11  -2.0144e-11  -2.1839e-11  -2.2326e-11
+a3                    -1.4127e-10  -1.7227e-10  -1.7502e-10  -1.387e-10
+a4                    2.3418e-11   2.2618e-11   2.2566e-11   2.3209e-11
+a5                    1.3618e-10   1.6008e-10   1.6377e-10   1.3363e-10
+a6                    -1.2463e-11  -1.1818e-11  -1.1953e-11  -1.2266e-11
+a7                    -1.3734e-10  -1.6549e-10  -1.6805e-10  -1.3476e-10
+a8                    1.5832e-11   1.5494e-11   1.5447e-11   1.5686e-11
+b1                    2.1042e-10   2.6301e-10   2.5801e-10   2.1522e-10
+b2                    -5.2734e-11  -4.7596e-11  -5.3163e-11  -4.942e-11
+b3                    -2.8063e-10  -3.4141e-10  -3.4636e-10  -2.7575e-10
+b4                    4.8333e-11   4.6889e-11   4.7412e-11   4.7247e-11
+comp_plain_pct        1.08553      3.43236      2.69818      1.09001
+comp_soft_pct         14.2466      13.962       14.8363      11.3035
+comp_soft_2x_pct      23.8226      22.4393      24.6442      21.0703
+gain_yx               0.99789      1.00016      0.998761     0.997554
+gain_yx_err_pct       1.1217       6.88029      15.4408      0.438482
+gain_xz               0.988699     0.964095     0.972194     0.988484
+gain_xz_err_pct       1.21869      1.29644      2.33283      0.391524
+soft_gain_yx          0.997757     0.999834     0.998557     0.99739
+soft_gain_yx_err_pct  1.12558      6.43739      14.696       0.455562
+rx_ohm                5.10665      4.49775      4.17506      5.74767
+soft_rx_ohm           4.88198      4.32727      3.98425      5.50087
 ====================  ===========  ===========  ===========  ===========
 
 Rows at the crossings
@@ -267,28 +268,28 @@ Rows at the crossings
 ===========================  ==================================================================================================================
 row                          verdict
 ===========================  ==================================================================================================================
-supply_current               missed on the schematic: 3.14101 mA (at most 2.5) at hot_low; 4 values from 1.7723 to 3.141, 1 outside
-startup                      met on the schematic: 5.0576 us (at most 15) at hot_low; 4 values from 2.6995 to 5.0576
-phase_margin_a               met on the schematic: 62.1011 deg (at least 55) at cold_high; 4 values from 62.101 to 62.963
-phase_margin_b               met on the schematic: 63.1833 deg (at least 55) at slow_bcs; 4 values from 63.183 to 65.034
-phase_margin_c               met on the schematic: 73.9689 deg (at least 55) at fast_wcs; 4 values from 73.969 to 74.368
+supply_current               missed on the schematic: 3.1383 mA (at most 2.5) at hot_low; 4 values from 1.7723 to 3.1383, 1 outside
+startup                      met on the schematic: 4.17589 us (at most 15) at hot_low; 4 values from 2.7064 to 4.1759
+phase_margin_a               met on the schematic: 61.6193 deg (at least 55) at slow_bcs; 4 values from 61.619 to 62.106
+phase_margin_b               met on the schematic: 61.8814 deg (at least 55) at slow_bcs; 4 values from 61.881 to 63.812
+phase_margin_c               met on the schematic: 67.2841 deg (at least 55) at cold_high; 4 values from 67.284 to 67.941
 bias_startup                 met on the schematic: 0.038523 us (at most 5) at fast_wcs; 4 values from 0.024911 to 0.038523
-startup_stretch              met on the schematic: 5.0576 us (at most 8) at hot_low; 4 values from 2.6995 to 5.0576
+startup_stretch              met on the schematic: 4.17589 us (at most 8) at hot_low; 4 values from 2.7064 to 4.1759
 peakdet_threshold            not measured: 2 of 4 runs gave no value:
 r4dac_monotonic              met on the schematic: 1 (at least 1) at cold_high; 4 values from 1 to 1
 r4dac_dnl                    met on the schematic: 0.0692382 LSB (at most 0.5) at slow_bcs; 4 values from 0.009338 to 0.069238
-mid_ripple                   missed on the schematic: 112.922 mV (at most 2) at hot_low; 4 values from 10.65 to 112.92, 4 outside
+mid_ripple                   missed on the schematic: 135.029 mV (at most 2) at hot_low; 4 values from 12.043 to 135.03, 4 outside
 bias_good_supply             met on the schematic: 2.851542 V (at least 2.4, at most 2.9) at hot_low; 7 values from 2.646 to 2.8515
 level_shift_off              met on the schematic: 4.82473e-07 V (at most 0.3) at hot_low; 4 values from 1.7791e-09 to 4.8247e-07
-conveyor_gain_yx             missed on the schematic: 1.00014 (at least 0.99, at most 1) at hot_low; 4 values from 0.99755 to 1.0001, 1 outside
-conveyor_gain_yx_swing       missed on the schematic: 15.4854 % (at most 1) at slow_bcs; 4 values from 0.44123 to 15.485, 3 outside
-conveyor_gain_xz             missed on the schematic: 0.964098 (at least 0.99, at most 1) at hot_low; 4 values from 0.9641 to 0.9887, 4 outside
-conveyor_gain_xz_swing       missed on the schematic: 2.33064 % (at most 1) at slow_bcs; 4 values from 0.39156 to 2.3306, 3 outside
-conveyor_soft_gain_yx        met on the schematic: 0.999817 (at least 0.99, at most 1) at hot_low; 4 values from 0.99739 to 0.99982
-conveyor_soft_gain_yx_swing  missed on the schematic: 14.7397 % (at most 1) at slow_bcs; 4 values from 0.45828 to 14.74, 3 outside
-conveyor_rx                  met on the schematic: 5.7462 Ohm (at most 20) at fast_wcs; 4 values from 4.1753 to 5.7462
-conveyor_soft_rx             met on the schematic: 5.49944 Ohm (at most 20) at fast_wcs; 4 values from 3.9842 to 5.4994
-mid_offset                   missed on the schematic: 96.2889 mV (at most 20) at fast_wcs; 4 values from 6.2696 to 96.289, 3 outside
+conveyor_gain_yx             missed on the schematic: 1.00016 (at least 0.99, at most 1) at hot_low; 4 values from 0.99755 to 1.0002, 1 outside
+conveyor_gain_yx_swing       missed on the schematic: 15.4408 % (at most 1) at slow_bcs; 4 values from 0.43848 to 15.441, 3 outside
+conveyor_gain_xz             missed on the schematic: 0.964095 (at least 0.99, at most 1) at hot_low; 4 values from 0.9641 to 0.9887, 4 outside
+conveyor_gain_xz_swing       missed on the schematic: 2.33283 % (at most 1) at slow_bcs; 4 values from 0.39152 to 2.3328, 3 outside
+conveyor_soft_gain_yx        met on the schematic: 0.999834 (at least 0.99, at most 1) at hot_low; 4 values from 0.99739 to 0.99983
+conveyor_soft_gain_yx_swing  missed on the schematic: 14.696 % (at most 1) at slow_bcs; 4 values from 0.45556 to 14.696, 3 outside
+conveyor_rx                  met on the schematic: 5.74767 Ohm (at most 20) at fast_wcs; 4 values from 4.1751 to 5.7477
+conveyor_soft_rx             met on the schematic: 5.50087 Ohm (at most 20) at fast_wcs; 4 values from 3.9842 to 5.5009
+mid_offset                   missed on the schematic: 95.8124 mV (at most 20) at fast_wcs; 4 values from 6.7711 to 95.812, 3 outside
 ===========================  ==================================================================================================================
 
 

@@ -192,7 +192,7 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
      - The leaf schematics were typed out by a script from device lists, with a label on every pin and no wires.
      - serious
      - Every leaf cell is drawn in xschem by hand as its only source, with wires on the signal paths, boxed and named sections and the reason for each size beside the device. The conveyors, the bias generator and the comparator have a symbol that sets their port order. The device lists and the script that typed them out are gone.
-     - CI netlists the drawn cells; LVS of the drawn conveyors once they are laid out (pending)
+     - CI netlists the drawn cells; lvs of the drawn conveyors against their schematics in ``signoff/core.toml``
    * - 29
      - ``.ci/run`` installed Python packages with the system pip, which stops at externally-managed-environment.
      - minor
@@ -208,3 +208,13 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
      - minor
      - Not fixed. The DC currents of each branch into ``mid`` were measured, the 4 MHz ones were not. The ``conveyor`` bench reads an X→Z current gain of 0.982 to 0.985 at ``mid``, so about 1.5 % of each X current is left in ``mid``, which would account for the ripple. Output tails twice as long reach 0.992 in a sweep of one conveyor but lose the swing at slow.
      - own rows ``mid_ripple`` and ``conveyor_gain_xz``
+   * - 32
+     - The drawn conveyors put 73 fF of wiring on the gain node q against 4.5 fF estimated. On their extraction the threshold code rose to 18.4 at tt and 16.1 at slow, and the swing at code 0 ran away to 1.0 V at fast.
+     - serious
+     - The lead capacitor beside R3 is 1.2 pF in place of 0.3 pF, for 13.1 at tt and 11.0 at slow. At fast the step to the bench's trial code kicks v2 past the growth window, so the threshold is not read there (open).
+     - own row ``threshold_code``; locked rows ``frequency``, ``thd``, ``amplitude``, ``function`` on the extracted core; ``core_phase_margin`` in ``signoff/core.toml``
+   * - 33
+     - Magic's extraction has a device for each finger, and the ``cal`` run at tt on it did not finish in 30 min.
+     - serious
+     - The benches of the oscillator simulate the extraction with the fingers of each transistor merged into one device and every capacitor kept. This models the devices as the schematics do, and reads 0.6 degrees more follower lag than the finger-by-finger netlist (design notes, "Extraction finger by finger").
+     - ``tests/test_merge_fingers.py``; the ``cal`` runs of CI and their CPU times in the README
