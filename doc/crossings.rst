@@ -303,7 +303,8 @@ rises over 5 us first, vdd stays at 0 V until 20 us and then ramps to its corner
 ngspice takes one for the analysis. It lets the quiet part of the ramp pass quickly, and the
 error control takes shorter steps once the oscillator runs.
 
-The run at tt took 675 s of wall time (670 s of CPU). Its figures are:
+The run at tt on revision 3bdb14a (the drawn conveyors, the deck on the strobe) took 4.6 min of
+wall time. Its figures are:
 
 .. list-table::
    :header-rows: 1
@@ -313,33 +314,33 @@ The run at tt took 675 s of wall time (670 s of CPU). Its figures are:
      - Meaning
    * - ``bgood_vdd_v``
      - 2.54 V
-     - vdd at which bias-good rises at the logic, 270 us after en
+     - vdd at which bias-good rises at the logic, 271 us after en
    * - ``run_vdd_v``
      - 2.54 V
      - vdd at which the clamps are released
-   * - ``en_hv_early_v``, ``clk_hv_early_v``, ``code_hv_max_v``
+   * - ``en_hv_early_v``, ``strobe_hv_early_v``, ``code_hv_max_v``
      - 0.25, 0.26, 0.19 V
-     - largest lvlup outputs before their inputs rise, reached near 155 us with vdd at 0.44 V,
-       where no device of the shifter is above threshold
-   * - ``en_hv_awake_v``, ``clk_hv_awake_v``
-     - 0.3 uV, 7.4 uV
+     - largest lvlup outputs before their inputs rise, reached with vdd near 0.44 V, where no
+       device of the shifter is above threshold
+   * - ``en_hv_awake_v``, ``strobe_hv_awake_v``
+     - 0.3 uV, 4.9 uV
      - the same once vdd is above 1 V (from 330 us)
    * - ``clamp_v2_mv``, ``clamp_v1_mv``
-     - 0.0003, 17.6 mV
+     - 0.002, 15.1 mV
      - largest offset of v2 from ``mid`` and of v1 from ``tap`` before en
    * - ``clamp_en_v2_mv``, ``clamp_en_v1_mv``
-     - 540, 881 mV
+     - 812, 1006 mV
      - the same from en until the clamps are released
    * - ``osc_after_run_us``, ``osc_after_en_us``
-     - 0.42, 270 us
-     - v2 leaves ``mid`` by 50 mV after the release and after en
+     - none
+     - v2 never leaves ``mid`` by 50 mV
    * - ``amp_end_mv``
-     - 492 mV
-     - swing at code 0 at the end of the run
+     - 15.9 mV
+     - swing at the end of the run
 
-The lvlup outputs stay low, bias-good rises inside its own row's window of 2.4 to 2.9 V, and the
-oscillator starts only after en and the release. The clamps do not hold between en and
-bias-good. Once en starts the bias at vdd near 1.7 V, the conveyors drive v1 and v2 up to
-0.88 V away from ``mid`` against the clamp switches, whose gates are at a partial vdd. The
-oscillator therefore starts from an overload of that size rather than from the 50 mV kick of
-the clamp, although it still settles at code 0. No other corner of this run has been made.
+The lvlup outputs stay low and bias-good rises inside its own row's window of 2.4 to 2.9 V, but
+the oscillator never starts. Once en starts the bias at vdd = 1.65 V, the conveyors leave their
+loops and drive v1 and v2 up to 1 V away from ``mid`` against the clamp switches, whose gates
+are at a partial vdd. At the release the circuit falls into a second DC state that holds at
+3.3 V (design notes, "Supply order on the degenerated conveyors"). The failure is listed in
+``signoff/pending`` as ``supply_order_latch``. No other corner of this run has been made.

@@ -114,8 +114,8 @@ slow, `peakdet` under 1 min, and `conveyor`, `stab`, `bias`, `r4dac` and `lvlshi
 ## Use
 
 The project needs, on PATH: `signoff` (the sign-off tool, installed apart from this project),
-ngspice with d_cosim, xschem, Icarus Verilog, and the IHP SG13G2 PDK under `PDK_ROOT`
-(default `/opt/pdk`). The Makefile installs the Python packages of `requirements.txt` into a
+ngspice with d_cosim, xschem, Icarus Verilog, Magic and netgen, and the IHP SG13G2 PDK under
+`PDK_ROOT` (default `/opt/pdk`). The Makefile installs the Python packages of `requirements.txt` into a
 virtual environment under `build/` by itself.
 
 Run the calibration at tt and plot v1 and v2 to `build/cal_tt.png`:
@@ -140,10 +140,13 @@ and the verdict is SIGNOFF OPEN.
 |---|---|
 | `cells/*.sch`, `cells/*.sym` | leaf cells, drawn in xschem, each its cell's only source; a symbol beside a schematic sets its port order |
 | `cells/oscillator.sp`, `cells/oscillator_network.sp`, `cells/quadosc.sp` | hand-written upper levels; the network holds everything of the oscillator around its conveyors, and the `stab` bench uses it too |
+| `layout/conveyor.tcl` | the Magic script that draws `iccii` and `iccii_soft` from the kit's device generators |
+| `tools/extblock.py`, `tools/merge_fingers.py` | the EXTBlock and pSD layers that Magic leaves out of rppd, and the extraction with each transistor's fingers merged, which the benches simulate |
+| `tools/plot_layout.py`, `doc/layout_*.png` | the pictures of the drawn cells, made by the script |
 | `rtl/quadosc_cal.sv` | calibration logic |
 | `tb/` | logic testbench, and the wrapper that d_cosim runs in the `cal` bench |
 | `benches/` | ngspice decks, one a bench |
 | `quadosc/` | measurement of frequency, amplitude, THD, quadrature, envelope growth, phase margin and conveyor sweeps |
 | `crossings/`, `tools/crossings.py` | the crossing corners outside CI, and the table that `make crossings` writes |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `signoff/` | sign-off configurations (`quadosc.toml` for the whole circuit, `core.toml` for the drawn conveyors alone), the locked limits and the open items |
 | `doc/` | design notes, the design review and the crossings |
