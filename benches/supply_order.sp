@@ -2,8 +2,8 @@ supply_order: vddd first, vdd over 1 ms, en at half of vdd, whole circuit with t
 .include cells/oscillator.sp
 .include cells/quadosc.sp
 
-.param tup=20u tramp=1m ten=520u tclk=1030u trst=1040u tend=1070u
-.csparam ten={ten}
+.param tup=20u tramp=1m ten=520u tclk=1030u trst=1040u tend=1240u
+.csparam ten={ten} trst={trst} tend={tend}
 
 * logic supply first, then the analog supply
 vsupd vsupd 0 pwl(0 0 5u {vddd})
@@ -51,10 +51,11 @@ cdone done 0 5f
 
 .control
 save v(vdd) v(vddd) v(v1) v(v2) v(bgood) v(xq.mid) v(xq.tap) v(xq.run) v(xq.en_hv) v(xq.strobe_hv)
+save v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xq.d0) v(xq.d1) v(xq.d2) v(xq.d3) v(xq.d4)
 * one step limit for the whole run: 20 ns lets the quiet ramp pass quickly,
 * and the oscillator's own error control takes shorter steps once it runs
-tran 2n 1070u 0 20n
+tran 2n $&tend 0 20n
 
 * bias-good against vdd
 let bghalf = v(bgood) - 0.5*v(vddd)
@@ -101,9 +102,18 @@ meas tran vdd_run find v(vdd) at=$&trun
 let dv = v(v2) - v(xq.mid)
 let dva = abs(dv)
 meas tran tosc when dva=0.05 rise=1 from=$&trun
-meas tran vhigh max dv from=1060u to=1070u
-meas tran vlow min dv from=1060u to=1070u
+let tlast = tend - 10e-6
+meas tran vhigh max dv from=$&tlast to=$&tend
+meas tran vlow min dv from=$&tlast to=$&tend
 let amp_end_mv = (vhigh - vlow)/2*1e3
+meas tran tdone when v(done)=0.6 rise=1 from=$&trst
+let done_after_rst_us = (tdone - trst)*1e6
+meas tran b0 find v(code0) at=$&tlast
+meas tran b1 find v(code1) at=$&tlast
+meas tran b2 find v(code2) at=$&tlast
+meas tran b3 find v(code3) at=$&tlast
+meas tran b4 find v(code4) at=$&tlast
+let code_end = (b0 gt 0.6) + 2 * (b1 gt 0.6) + 4 * (b2 gt 0.6) + 8 * (b3 gt 0.6) + 16 * (b4 gt 0.6)
 let bgood_after_en_us = (tbg - ten)*1e6
 let run_after_en_us = (trun - ten)*1e6
 let osc_after_en_us = (tosc - ten)*1e6
@@ -123,6 +133,8 @@ echo "clamp_en_v2_mv = $&clamp_en_v2_mv"
 echo "clamp_en_v1_mv = $&clamp_en_v1_mv"
 echo "run_vdd_v = $&vdd_run"
 echo "osc_after_en_us = $&osc_after_en_us"
+echo "done_after_rst_us = $&done_after_rst_us"
+echo "code_end = $&code_end"
 echo "osc_after_run_us = $&osc_after_run_us"
 echo "amp_end_mv = $&amp_end_mv"
 .endc

@@ -45,6 +45,12 @@ once vn rises} 1190 -130 0 0 0.2 0.2 {}
 T {start-up injection
 into the pmos diode} 1430 -330 0 0 0.2 0.2 {}
 T {20 uA to cc_a} 1640 50 0 0 0.2 0.2 {}
+T {MSA to MSC hold the
+conveyors off until the
+supply detector and the
+current comparator agree,
+so they never start at a
+supply they cannot run on} 1590 -470 0 0 0.2 0.2 {}
 T {20 uA to cc_b} 1800 50 0 0 0.2 0.2 {}
 T {20 uA to cc_c} 1960 50 0 0 0.2 0.2 {}
 T {copy of the
@@ -136,15 +142,15 @@ N 1360 160 2480 160 {lab=st}
 N 2480 160 3200 160 {lab=st}
 N 1420 -230 1420 -250 {lab=vp}
 N 1420 -170 1420 -150 {lab=vss}
-N 1680 -70 1680 -140 {lab=ib_a}
+N 1680 -130 1680 -140 {lab=ib_a}
 N 1680 -140 1720 -140 {lab=ib_a}
 N 1720 -140 1760 -140 {lab=ib_a}
 N 1680 -10 1680 10 {lab=vss}
-N 1840 -70 1840 -140 {lab=ib_b}
+N 1840 -130 1840 -140 {lab=ib_b}
 N 1840 -140 1880 -140 {lab=ib_b}
 N 1880 -140 1920 -140 {lab=ib_b}
 N 1840 -10 1840 10 {lab=vss}
-N 2000 -70 2000 -140 {lab=ib_c}
+N 2000 -130 2000 -140 {lab=ib_c}
 N 2000 -140 2040 -140 {lab=ib_c}
 N 2040 -140 2080 -140 {lab=ib_c}
 N 2000 -10 2000 10 {lab=vss}
@@ -534,3 +540,12 @@ C {lab_pin.sym} 2800 -440 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 2940 -110 0 0 {name=l122 lab=vss}
 C {lab_pin.sym} 60 -240 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 420 -220 0 0 {name=l124 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -100 0 0 {name=MSA model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 1640 -100 0 0 {name=lg0 lab=gd}
+C {lab_pin.sym} 1680 -100 0 1 {name=lb0 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 -100 0 0 {name=MSB model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 1800 -100 0 0 {name=lg1 lab=gd}
+C {lab_pin.sym} 1840 -100 0 1 {name=lb1 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1980 -100 0 0 {name=MSC model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 1960 -100 0 0 {name=lg2 lab=gd}
+C {lab_pin.sym} 2000 -100 0 1 {name=lb2 lab=vss}

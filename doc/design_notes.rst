@@ -520,3 +520,18 @@ Drawing the conveyors
 - XCLP's bottom plate sits on ref (``XCLP zlp ref``, top plate first), and adds 45 fF to ref,
   which the whole core shares. Its top plate on ref would move that charge to zlp, which
   already carries the 5 pF. Not changed yet.
+
+Conveyors held off until bias-good
+----------------------------------
+
+With en high from vdd = 1.65 V on a 1 ms ramp, the conveyors ran at a supply they cannot
+follow at, and at the release the oscillator fell into a second DC state that held at 3.3 V
+(see "Supply order on the degenerated conveyors"). The output mirrors of ``bias`` now have a
+series switch each (MSA to MSC), driven by the undelayed bias-good node, so the conveyors get
+no current until the supply detector and the current comparator agree, and the clamps still
+hold for the delay after that. The supply-order run at tt then starts the oscillator 0.44 us
+after the release at vdd = 2.54 V, and v1 and v2 leave the clamps by at most 314 and 268 mV
+between en and the release, against 1006 and 812 mV before. Its swing at the end of the run,
+30 us after reset release, was 990 mV, so the deck now runs on to 200 us after reset release
+to show the calibration. The ``startup`` bench reads the same figures as before to the fourth
+digit.
