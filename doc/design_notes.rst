@@ -533,5 +533,20 @@ hold for the delay after that. The supply-order run at tt then starts the oscill
 after the release at vdd = 2.54 V, and v1 and v2 leave the clamps by at most 314 and 268 mV
 between en and the release, against 1006 and 812 mV before. Its swing at the end of the run,
 30 us after reset release, was 990 mV, so the deck now runs on to 200 us after reset release
-to show the calibration. The ``startup`` bench reads the same figures as before to the fourth
+to show the calibration. That run ends with done 178 us after reset release at code 16 and a
+swing of 1 uV: the oscillator has stopped. The swing had grown to about 1 V at code 0 while
+vdd rose from 2.54 V, which is the runaway of the crossings (the compressor's conductance peaks
+near 0.5 V), and a swing that large still reads above the reference at code 16, whose excess
+gain is below zero, so the search keeps bit 4 and the swing then decays. The fix belongs to the
+compressor and is open. The ``startup`` bench reads the same figures as before to the fourth
 digit.
+
+Time of the whole CI run
+------------------------
+
+The clean-clone CI run on the drawn core took 42.4 min of wall time on 8 cores and 206 min of
+CPU, against 35 min, with one supply-order run beside it for most of its time. Each ``cal`` run
+took 12.6 to 13.3 min, and the 20 seeds 5.8 to 7.1 min each with eight runs at a time. The
+longest runs were ``peakreal`` at slow (17.1 min, 4.5 min at tt) and ``startup`` at slow
+(10.9 min, 2.8 min at tt). Neither deck has the 1 pS shunt that keeps the matrix order of the
+``cal`` run at slow, and that is the likely cause, not yet tried.
