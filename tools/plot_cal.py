@@ -24,7 +24,7 @@ def main(argv):
     whole.set_xlabel("time (us)")
     whole.set_ylabel("V")
     whole.legend(loc="upper left", fontsize="small")
-    whole.set_title("calibration at tt, schematic")
+    whole.set_title("calibration at tt, extracted conveyors")
 
     # last 1 us, where the quadrature is read
     last = microseconds >= microseconds[-1] - 1.0

@@ -38,64 +38,77 @@ referred to the mean of v2. The threshold code then moves by about 2 codes over 
 
 ## Results
 
-Cells are netlisted by xschem and simulated with the kit's models, junction areas and
-estimated wire loads. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, −40 C, wcs passives) and
-fast (ff, 3.6 V, 85 C, bcs passives). No layout is drawn yet, so every figure below is of the
-schematic, including the rows that the specification sets on the extracted core.
+The conveyor core (`iccii` and `iccii_soft`) is drawn in Magic and extracted (capacitance
+only), and every bench of the oscillator simulates that extraction with the fingers of each
+transistor merged into one device (`tools/merge_fingers.py`). The other cells are simulated
+from their schematics with the kit's models, junction areas and estimated wire loads. So the
+rows that the specification sets on the extracted core (frequency, THD) are on the extracted
+conveyors, as are all other figures of the whole circuit. Corners are tt (3.3 V, 27 C), slow
+(ss, 3.0 V, −40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives).
 
-The figures come from the `signoff run signoff/quadosc.toml` that `.ci/run` made on a clean
-clone of revision e8ab823, with the distribution's Python first on PATH and an empty HOME. Its
-verdict is SIGNOFF OPEN, and the open items are listed in `signoff/pending`. The whole CI run
-took 26 min of wall time and 126 min of CPU on 8 cores.
+The figures come from the `signoff run` of both configurations that `.ci/run` made on a clean
+clone of revision 8d223dd, with the distribution's Python first on PATH and an empty HOME. The
+drawn core's own configuration ends in SIGNOFF PASS (drc, lvs, its planted layout fault and
+`corestab.pm_min_deg` at 56.1, 56.6 and 55.7 degrees at tt, slow and fast). The whole circuit
+ends in SIGNOFF OPEN, with its open items in `signoff/pending`. The whole CI run took 42.4 min
+of wall time and 206 min of CPU on 8 cores, against 35 min, with one other simulation beside it.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| function_tt | cal.quad_err_deg | at most 5 deg | 0.80 | | |
+| function_tt | cal.quad_err_deg | at most 5 deg | 1.42 | | |
 | function | cal.done_us | at most 200 us | 178.0 | 178.0 | 178.0 |
-| supply_current | startup.idd_ma | at most 2.5 mA | 2.37 | | |
-| frequency | cal.freq_err_pct | within 6 % | 2.88 (−2.88 signed) | 4.13 (−4.13) | 2.57 (−2.57) |
-| startup | startup.t90_us | at most 15 us | 2.74 | 3.20 | 2.32 |
-| amplitude | cal.amp_mv | 180 to 300 mV | 212 | 212 | 199 |
-| thd | cal.thd_dbc | at most −35 dBc | −51.0 | −47.8 | −54.3 |
+| supply_current | startup.idd_ma | at most 2.5 mA | 2.36 | | |
+| frequency (extracted) | cal.freq_err_pct | within 6 % | 3.31 (−3.31 signed) | 4.45 (−4.45) | 3.07 (−3.07) |
+| startup | startup.t90_us | at most 15 us | 2.74 | 3.36 | 2.32 |
+| amplitude | cal.amp_mv | 180 to 300 mV | 221 | 218 | 219 |
+| thd (extracted) | cal.thd_dbc | at most −35 dBc | −50.2 | −47.4 | −53.0 |
 | mismatch_start | mc.starts | every seed | | 20 of 20 | |
-| mismatch_margin | mc.margin_lsb | at least 2 LSB | | 2 of 20 seeds unreadable, the others 6.4 or more | |
-| phase_margin_a | stab.pm_a_deg | at least 55 deg | 62.2 | 62.4 | 62.2 |
-| phase_margin_b | stab.pm_b_deg | at least 55 deg | 64.3 | 64.7 | 63.7 |
-| phase_margin_c | stab.pm_c_deg | at least 55 deg | 73.9 | 74.7 | 73.2 |
-| bias_startup | bias.start_us | at most 5 us | 0.036 | 0.039 | 0.032 |
+| mismatch_margin | mc.margin_lsb | at least 2 LSB | | 6 of 20 seeds unreadable, the others 7.0 or more | |
+| phase_margin_a | stab.pm_a_deg | at least 55 deg | 61.8 | 62.0 | 61.6 |
+| phase_margin_b | stab.pm_b_deg | at least 55 deg | 63.0 | 63.3 | 62.6 |
+| phase_margin_c | stab.pm_c_deg | at least 55 deg | 67.3 | 67.7 | 67.1 |
+| bias_startup | bias.start_us | at most 5 us | 0.037 | 0.040 | 0.033 |
+| core_phase_margin (core alone, extracted) | corestab.pm_min_deg | at least 55 deg | 56.1 | 56.6 | 55.7 |
 | model rows, logic rows, flow rows | | | not built | | |
-| thd_stretch | cal.thd_dbc | at most −45 dBc | −51.0 | | |
+| thd_stretch | cal.thd_dbc | at most −45 dBc | −50.2 | | |
 | startup_stretch | startup.t90_us | at most 8 us | 2.74 | | |
-| threshold_code (own) | mc.th_code | 10 to 26 | 14.0 | 12.1 | 14.4 |
-| threshold_code_seeds (own) | mc.th_code | 10 to 26 | | 6.4 to 14.6, 2 unreadable | |
-| calibrated_margin (own) | mc.cal_margin_lsb | at least 2 LSB | | −0.78 at the least, 2 unreadable | |
+| threshold_code (own) | mc.th_code | 10 to 26 | 13.2 | 11.1 | not read |
+| threshold_code_seeds (own) | mc.th_code | 10 to 26 | | 7.0 to 14.3, 6 unreadable | |
+| calibrated_margin (own) | mc.cal_margin_lsb | at least 2 LSB | | 1.02 at the least, 6 unreadable | |
 | peakdet_threshold (own) | peakdet.thr_err_mv | within ±10 mV | −0.75 | solver stop | solver stop |
-| peakreal_threshold (own) | peakreal.thr_err_mv | within ±10 mV | −0.28 | 4.43 | −7.19 |
+| peakreal_threshold (own) | peakreal.thr_err_mv | within ±10 mV | −0.01 | 4.46 | −6.51 |
 | r4dac_monotonic (own) | r4dac.monotonic | 1 | 1 | 1 | 1 |
 | r4dac_dnl (own) | r4dac.dnl_max_lsb | at most 0.5 LSB | 0.025 | 0.057 | 0.011 |
 | conveyor_gain_yx (own) | conveyor.gain_yx | 0.99 to 1 | 0.998 | 0.998 | 0.998 |
-| conveyor_gain_yx_swing (own) | conveyor.gain_yx_err_pct | at most 1 % | 0.83 | 8.83 | 0.40 |
+| conveyor_gain_yx_swing (own) | conveyor.gain_yx_err_pct | at most 1 % | 0.82 | 8.78 | 0.40 |
 | conveyor_gain_xz (own) | conveyor.gain_xz | 0.99 to 1 | 0.985 | 0.982 | 0.985 |
 | conveyor_rx (own) | conveyor.rx_ohm | at most 20 Ohm | 5.0 | 5.3 | 4.8 |
-| mid_ripple (own) | startup.mid_ripple_mv | at most 2 mV | 14.8 | 13.8 | 19.2 |
-| mid_offset (own) | startup.mid_offset_mv | at most 20 mV | 43 | 123 | 38 |
-| bias_good_supply (own) | bias.bgood_vdd_v | 2.4 to 2.9 V | 2.72 | 2.61 | 2.88 |
+| mid_ripple (own) | startup.mid_ripple_mv | at most 2 mV | 17.2 | 15.2 | 23.0 |
+| mid_offset (own) | startup.mid_offset_mv | at most 20 mV | 43 | 123 | 39 |
+| bias_good_supply (own) | bias.bgood_vdd_v | 2.4 to 2.9 V | 2.72 | 2.62 | 2.89 |
 | level_shift_off (own) | lvlshift.off_max_v | at most 0.3 V | 0.0 | 0.0 | 0.0 |
 
-The calibration ends at code 8 at tt, 4 at slow and 11 at fast. Without mismatch the `mc`
-bench reads the threshold code at 14.0, 12.1 and 14.4 and the swing at code 0 at 378, 292 and
-482 mV. Over the 20 seeds at slow, 18 read a threshold code of 6.4 to 14.6. In two seeds the
-conveyors' offsets leave v2 tens of millivolts off `mid`, and the step to a trial code then
-kicks v2 past the 20 mV window of the growth fit, so their threshold cannot be read. The runs at the
-crossings of the specification's ranges are recorded in `doc/crossings.rst`, failures too.
+The calibration ends at code 7 at tt, 3 at slow and 10 at fast. Without mismatch the `mc`
+bench reads the threshold code at 13.2 and 11.1 at tt and slow, and the swing at code 0 at 365,
+277 and 479 mV. At fast the step to its trial code 8 kicks v2 past the 20 mV window of the
+growth fit, so the threshold is not read there. Over the 20 seeds at slow, 14 read a threshold
+code of 7.0 to 14.3 and 6 cannot be read, for the same reason. The runs at the crossings of
+the specification's ranges and the supply-order run are recorded in `doc/crossings.rst`,
+failures too.
 
-The wall time of each run in that CI run, one thread each, taken from its files' times: `cal`
-11.5, 25.8 and 11.2 min at tt, slow and fast, `peakreal` 3.7, 6.5 and 3.2 min, `startup` 2.0,
-4.7 and 2.3 min, `mc` 1.1, 2.7 and 1.1 min without mismatch and about 2.5 min for each seed at
-slow, `peakdet` under 1 min, and `conveyor`, `stab`, `bias`, `r4dac` and `lvlshift` under
-30 s each. The `cal` run at slow is over the 20 min that a corner may take, which is open.
+The wall time of each run in that CI run, one thread each and eight at a time, taken from its
+files' times: `cal` 13.1, 12.6 and 13.3 min at tt, slow and fast, `peakreal` 4.5, 17.1 and
+4.0 min, `startup` 2.8, 10.9 and 2.8 min, `mc` 1.6, 6.0 and 1.6 min without mismatch and 5.8
+to 7.1 min for each seed at slow, `conveyor` 0.7, 1.5 and 0.7 min, `peakdet` under 1 min, and
+`stab`, `bias`, `r4dac` and `lvlshift` under 30 s each. The drawn core's configuration took
+under 1 min.
+
+![The drawn iccii](doc/layout_iccii.png)
 
 ![v1, v2 and done through a calibration at tt](doc/plots/cal_tt.png)
+
+The plot is made by `tools/plot_cal.py` from the `cal` run at tt of that CI run (extracted
+conveyors), and the picture of `iccii` above by `tools/plot_layout.py` (`make layout_png`).
 
 ## Ports
 
