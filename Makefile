@@ -42,8 +42,8 @@ build/layout/ready: layout/conveyor.tcl tools/extblock.py $(PYTHON_READY)
 	done
 	touch $@
 
-# magic writes each finger as a device of its own, five to eight times slower
-# in ngspice; the benches simulate its extraction with the fingers merged
+# magic writes each finger as a device of its own, and the cal run at tt did
+# not finish in 30 min on that; the benches simulate it with the fingers merged
 extract: build/merged/ready
 
 build/merged/ready: build/layout/ready $(NETLISTS) tools/merge_fingers.py

@@ -1,8 +1,7 @@
 """Merge the fingers of Magic's extraction into one device each, for simulation.
 
-Magic writes every finger of a drawn transistor as a device of its own, which
-makes the extracted conveyors five to eight times slower in ngspice than their
-schematics. Fingers that share gate, bulk, model, length and finger width and
+Magic writes every finger of a drawn transistor as a device of its own, and
+the cal run at tt did not finish in its 30 min on that netlist. Fingers that share gate, bulk, model, length and finger width and
 join the same two nets are one device: they become one instance with their
 count as ng, their widths summed and their junction areas and perimeters
 summed. Dummies with every terminal on one net are dropped. Every other line,
