@@ -201,7 +201,7 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
    * - 30
      - The supply order with vddd first and a 1 ms vdd ramp was never run on the whole circuit, and the logic bench never dropped bias-good alone.
      - minor
-     - The whole-circuit run with vddd first and a 1 ms vdd ramp is a make target. On the split-tail conveyors it failed at tt: with en high from vdd = 1.65 V, the conveyors left their loops under the clamps, and at the release (vdd = 2.54 V) the oscillator fell into a second DC state that held at 3.3 V. The conveyors' currents are now switched on by bias-good, and the oscillator starts 0.44 us after the release; its swing 30 us after reset release is 990 mV, and the run through the calibration is open (own row ``supply_order_start``). The logic bench drops bias-good alone in mid-search and after done.
+     - The whole-circuit run with vddd first and a 1 ms vdd ramp is a make target. On the split-tail conveyors it failed at tt: with en high from vdd = 1.65 V, the conveyors left their loops under the clamps, and at the release (vdd = 2.54 V) the oscillator fell into a second DC state that held at 3.3 V. The conveyors' currents are now switched on by bias-good, and the oscillator starts 0.44 us after the release. The swing then runs away to about 1 V at code 0 during the ramp, and the calibration ends at code 16 with the oscillator stopped (open, own row ``supply_order_start``). The logic bench drops bias-good alone in mid-search and after done.
      - ``make supply_order`` (recorded in ``doc/crossings.rst``), ``tests/test_logic.py``
    * - 31
      - ``mid`` rippled 12 to 41 mV at the corners against 2 mV.
