@@ -2,6 +2,10 @@ mc: code 0 start, then growth rates below 20 mV at two trial codes
 .include cells/oscillator.sp
 .include cells/quadosc.sp
 
+* 1 pS from every node to ground, as in the cal deck: at ss and -40 C the operating point
+* at vdd = 0 leaves nodes below pivtol, and Sparse keeps a matrix order with far more fill-in
+.option rshunt=1e12
+
 .param tramp=5u ten=10u
 .param tdecay1=16u ttrial1=21u tdecay2=24u ttrial2=26u tstop=29u
 * the higher trial code goes first: it grows slowly if at all, so the short

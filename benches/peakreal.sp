@@ -1,6 +1,10 @@
 peakreal: detector and comparator threshold with the real conveyors, mid and bias at code 15
 .include cells/oscillator_network.sp
 
+* 1 pS from every node to ground, as in the cal deck: at ss and -40 C the operating point
+* at vdd = 0 leaves nodes below pivtol, and Sparse keeps a matrix order with far more fill-in
+.option rshunt=1e12
+
 .param f0=3.98e6 rsrc=1k
 .param tramp=5u ten=8u ton=14u tstart=30u a0=0.17 rate=1e3
 .param ramp_in=2u

@@ -2,6 +2,10 @@ startup: supply ramp and enable edge at code 0
 .include cells/oscillator.sp
 .include cells/quadosc.sp
 
+* 1 pS from every node to ground, as in the cal deck: at ss and -40 C the operating point
+* at vdd = 0 leaves nodes below pivtol, and Sparse keeps a matrix order with far more fill-in
+.option rshunt=1e12
+
 .param tramp=5u ten=10u
 .csparam ten={ten} vsupply={vdd}
 
