@@ -548,5 +548,8 @@ The clean-clone CI run on the drawn core took 42.4 min of wall time on 8 cores a
 CPU, against 35 min, with one supply-order run beside it for most of its time. Each ``cal`` run
 took 12.6 to 13.3 min, and the 20 seeds 5.8 to 7.1 min each with eight runs at a time. The
 longest runs were ``peakreal`` at slow (17.1 min, 4.5 min at tt) and ``startup`` at slow
-(10.9 min, 2.8 min at tt). Neither deck has the 1 pS shunt that keeps the matrix order of the
-``cal`` run at slow, and that is the likely cause, not yet tried.
+(10.9 min, 2.8 min at tt). Neither deck had the 1 pS shunt that keeps the matrix order of the
+``cal`` run at slow. With it in the ``startup``, ``peakreal`` and ``mc`` decks, a second
+clean-clone CI run took 15.1 min of wall time and 99 min of CPU: ``peakreal`` 5.4 min and
+``startup`` 2.4 min at slow, and 1.1 to 1.6 min for each seed. Every figure of the two runs
+agrees to the printed digits, apart from ``peakreal`` at slow (4.46 and 4.49 mV).

@@ -47,11 +47,11 @@ conveyors, as are all other figures of the whole circuit. Corners are tt (3.3 V,
 (ss, 3.0 V, −40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives).
 
 The figures come from the `signoff run` of both configurations that `.ci/run` made on a clean
-clone of revision 8d223dd, with the distribution's Python first on PATH and an empty HOME. The
+clone of revision aed99c6, with the distribution's Python first on PATH and an empty HOME. The
 drawn core's own configuration ends in SIGNOFF PASS (drc, lvs, its planted layout fault and
 `corestab.pm_min_deg` at 56.1, 56.6 and 55.7 degrees at tt, slow and fast). The whole circuit
-ends in SIGNOFF OPEN, with its open items in `signoff/pending`. The whole CI run took 42.4 min
-of wall time and 206 min of CPU on 8 cores, against 35 min, with one other simulation beside it.
+ends in SIGNOFF OPEN, with its open items in `signoff/pending`. The whole CI run took 15.1 min
+of wall time and 99 min of CPU on 8 cores.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ of wall time and 206 min of CPU on 8 cores, against 35 min, with one other simul
 | threshold_code_seeds (own) | mc.th_code | 10 to 26 | | 7.0 to 14.3, 6 unreadable | |
 | calibrated_margin (own) | mc.cal_margin_lsb | at least 2 LSB | | 1.02 at the least, 6 unreadable | |
 | peakdet_threshold (own) | peakdet.thr_err_mv | within ±10 mV | −0.75 | solver stop | solver stop |
-| peakreal_threshold (own) | peakreal.thr_err_mv | within ±10 mV | −0.01 | 4.46 | −6.51 |
+| peakreal_threshold (own) | peakreal.thr_err_mv | within ±10 mV | −0.01 | 4.49 | −6.51 |
 | r4dac_monotonic (own) | r4dac.monotonic | 1 | 1 | 1 | 1 |
 | r4dac_dnl (own) | r4dac.dnl_max_lsb | at most 0.5 LSB | 0.025 | 0.057 | 0.011 |
 | conveyor_gain_yx (own) | conveyor.gain_yx | 0.99 to 1 | 0.998 | 0.998 | 0.998 |
@@ -97,9 +97,9 @@ the specification's ranges and the supply-order run are recorded in `doc/crossin
 failures too.
 
 The wall time of each run in that CI run, one thread each and eight at a time, taken from its
-files' times: `cal` 13.1, 12.6 and 13.3 min at tt, slow and fast, `peakreal` 4.5, 17.1 and
-4.0 min, `startup` 2.8, 10.9 and 2.8 min, `mc` 1.6, 6.0 and 1.6 min without mismatch and 5.8
-to 7.1 min for each seed at slow, `conveyor` 0.7, 1.5 and 0.7 min, `peakdet` under 1 min, and
+files' times: `cal` 13.7, 13.2 and 13.5 min at tt, slow and fast, `peakreal` 4.5, 5.4 and
+4.1 min, `startup` 2.8, 2.4 and 2.7 min, `mc` 1.3, 1.2 and 1.5 min without mismatch and 1.1
+to 1.6 min for each seed at slow, `conveyor` 0.6, 1.3 and 0.6 min, `peakdet` under 1 min, and
 `stab`, `bias`, `r4dac` and `lvlshift` under 30 s each. The drawn core's configuration took
 under 1 min.
 
