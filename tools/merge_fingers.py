@@ -1,10 +1,10 @@
 """Merge the fingers of Magic's extraction into one device each, for simulation.
 
 Magic writes every finger of a drawn transistor as a device of its own, and
-the cal run at tt did not finish in its 30 min on that netlist. Fingers that share gate, bulk, model, length and finger width and
-join the same two nets are one device: they become one instance with their
-count as ng, their widths summed and their junction areas and perimeters
-summed. Dummies with every terminal on one net are dropped. Every other line,
+the cal run at tt did not finish in its 30 min on that netlist. Fingers that
+share gate, bulk, model, length and finger width and join the same two nets are
+one device: they become one instance with their count as ng, their widths
+summed and their junction areas and perimeters summed. Dummies with every terminal on one net are dropped. Every other line,
 every capacitor and resistor among them, is kept as it is.
 """
 import re
@@ -31,11 +31,16 @@ def spice(number, unit):
     return f"{number / SCALE[unit]:.6g}{unit}"
 
 
+def is_mos(line):
+    fields = line.split()
+    return len(fields) >= 6 and fields[0][0] in "Xx" and "mos" in fields[5]
+
+
 def parse_mos(line):
     """Name, nets (d g s b), model and parameters of a transistor line, or None for any other line."""
-    fields = line.split()
-    if len(fields) < 6 or not fields[0][0] in "Xx" or "mos" not in fields[5]:
+    if not is_mos(line):
         return None
+    fields = line.split()
     params = {}
     for field in fields[6:]:
         if "=" not in field:
@@ -100,8 +105,8 @@ def main(argv):
     target.parent.mkdir(parents=True, exist_ok=True)
     header = f"* made by tools/merge_fingers.py from {source}: the fingers of each transistor merged\n"
     target.write_text(header + "\n".join(merged) + "\n")
-    before = sum(parse_mos(line) is not None for line in lines)
-    after = sum(line.split()[5:6] != [] and "mos" in line.split()[5] for line in merged if line[:1] in "Xx")
+    before = sum(map(is_mos, lines))
+    after = sum(map(is_mos, merged))
     print(f"{target}: {before} fingers into {after} transistors")
     return 0
 
