@@ -51,9 +51,12 @@ deck of the section below at one corner (``CORNER=tt`` by default).
 Results
 -------
 
-The tables come from one ``make crossings`` run on revision 3bdb14a, with the drawn conveyors
-(their extraction with each transistor's fingers merged) and the schematics of the other
-cells, two runs at a time beside other simulations. A solver stop is an ngspice "timestep too
+The tables come from one ``make crossings`` run on revision 3896479 (``CROSSING_JOBS=4``),
+with the drawn conveyors (their extraction with each transistor's fingers merged) and the
+schematics of the other cells, beside other simulations. The run on revision 3bdb14a, before
+the conveyors' currents were switched by bias-good and the ladder's gate drivers were rebuilt,
+agrees within 2 mV of swing and offset and 0.2 degrees of phase margin, apart from the
+start-up times at ``hot_low`` and ``slow_bcs`` (4.18 and 3.73 us then, 4.06 and 3.47 us now). A solver stop is an ngspice "timestep too
 small", and its run gives no figures.
 
 The ladder is monotonic with a DNL of at most 0.07 LSB at every crossing. The level shifter's
@@ -64,7 +67,7 @@ the output high. Every follower loop keeps at least 61 degrees, and the bias sta
 The following fail at the crossings and are listed in ``signoff/pending``:
 
 - At ``hot_low`` (ff, 85 C, 3.0 V) and ``slow_bcs`` (ss, −40 C, bcs passives) the swing at
-  code 0 runs away to 1023 and 895 mV. The threshold code is higher there, and the excess gain
+  code 0 runs away to 1023 and 893 mV. The threshold code is higher there, and the excess gain
   at code 0 passes the compressor's largest conductance, which it reaches near 0.5 V.
 - ``mid`` ripples 12 to 135 mV at code 0 against 2 mV, and sits up to 96 mV off half of vdd.
 - ``peakdet`` stops on "timestep too small" at ``hot_low`` and ``slow_bcs`` (node ``mid``), and
@@ -79,28 +82,28 @@ startup
 figure                cold_high   hot_low     slow_bcs    fast_wcs
 ====================  ==========  ==========  ==========  ==========
 run                   ok          ok          ok          ok
-vhigh                 0.27449     0.99787     0.81586     0.3494
-vlow                  -0.28032    -1.0487     -0.97438    -0.36482
-trun                  1.0648e-05  1.0851e-05  1.068e-05   1.0832e-05
-tup                   1.2861e-05  1.4331e-05  1.39e-05    1.3714e-05
-tdown                 1.2706e-05  1.4176e-05  1.3728e-05  1.3549e-05
-isup                  -0.0017723  -0.0031383  -0.0022571  -0.0023914
-mid_pp                0.012043    0.13503     0.083491    0.015905
-cycle_start           4.5271e-05  4.5011e-05  4.529e-05   4.5181e-05
-cycle_stop            4.9956e-05  4.988e-05   4.9871e-05  4.996e-05
-mid_dc                0.0067711   0.039597    0.082257    -0.095812
-x_dc_a                -0.011317   -0.0050415  0.0026352   -0.008904
-x_dc_b                -0.011328   0.013467    0.057508    -0.0088655
-x_dc_c                -0.01141    0.002384    0.061676    -0.0089874
-t90_us                2.7064      4.1759      3.7281      3.5486
-amp_init_mv           277.41      1023.3      895.12      357.11
-idd_ma                1.7723      3.1383      2.2571      2.3914
-mid_ripple_mv         12.043      135.03      83.491      15.905
-mid_offset_mv         6.7711      39.597      82.257      95.812
-mid_offset_signed_mv  6.7711      39.597      82.257      -95.812
-x_offset_a_mv         -11.317     -5.0415     2.6352      -8.904
-x_offset_b_mv         -11.328     13.467      57.508      -8.8655
-x_offset_c_mv         -11.41      2.384       61.676      -8.9874
+vhigh                 0.27584     0.99727     0.81411     0.35086
+vlow                  -0.28172    -1.048      -0.97215    -0.36634
+trun                  1.0648e-05  1.0851e-05  1.0679e-05  1.0832e-05
+tup                   1.2862e-05  1.4055e-05  1.3918e-05  1.3714e-05
+tdown                 1.2707e-05  1.4192e-05  1.3466e-05  1.3549e-05
+isup                  -0.0017656  -0.0031308  -0.0022518  -0.0023833
+mid_pp                0.012154    0.13531     0.083578    0.016038
+cycle_start           4.5284e-05  4.5062e-05  4.5028e-05  4.5192e-05
+cycle_stop            4.997e-05   4.9936e-05  4.9918e-05  4.9972e-05
+mid_dc                0.0063157   0.039656    0.08244     -0.096378
+x_dc_a                -0.011291   -0.0051012  0.0025333   -0.0088597
+x_dc_b                -0.011305   0.013424    0.057035    -0.0088286
+x_dc_c                -0.011386   0.0022535   0.061343    -0.0089488
+t90_us                2.7073      4.0553      3.4657      3.5493
+amp_init_mv           278.78      1022.6      893.13      358.6
+idd_ma                1.7656      3.1308      2.2518      2.3832
+mid_ripple_mv         12.154      135.31      83.578      16.038
+mid_offset_mv         6.3156      39.656      82.44       96.378
+mid_offset_signed_mv  6.3156      39.656      82.44       -96.378
+x_offset_a_mv         -11.291     -5.1012     2.5333      -8.8597
+x_offset_b_mv         -11.305     13.424      57.035      -8.8286
+x_offset_c_mv         -11.386     2.2535      61.343      -8.9488
 ====================  ==========  ==========  ==========  ==========
 
 stab
@@ -110,46 +113,46 @@ stab
 figure                 cold_high  hot_low  slow_bcs  fast_wcs
 =====================  =========  =======  ========  ========
 run                    ok         ok       ok        ok
-code_0_mid_offset_mv   9.1904     57.596   103.61    -93.56
-code_31_mid_offset_mv  9.2614     57.717   103.73    -93.509
-fu_a_code0_mhz         17.505     21.547   21.701    17.388
-pm_a_code0_deg         61.845     62.106   61.619    62.083
-fu_a_code31_mhz        19.279     24.529   24.607    19.155
-pm_a_code31_deg        62.087     63.023   62.398    62.425
-pm_a_deg               61.845     62.106   61.619    62.083
-fu_b_code0_mhz         23.941     30.037   30.31     23.635
-pm_b_code0_deg         63.749     62.85    62.222    64.013
-fu_b_code31_mhz        23.818     29.865   30.137    23.512
-pm_b_code31_deg        63.536     62.529   61.881    63.812
-pm_b_deg               63.536     62.529   61.881    63.812
-fu_c_code0_mhz         30.414     37.603   38.031    29.991
-pm_c_code0_deg         67.688     68.475   68.019    67.886
-fu_c_code31_mhz        30.481     37.639   38.095    30.041
-pm_c_code31_deg        67.284     67.941   67.471    67.5
-pm_c_deg               67.284     67.941   67.471    67.5
+code_0_mid_offset_mv   8.7815     57.665   103.87    -94.084
+code_31_mid_offset_mv  8.8523     57.786   103.99    -94.033
+fu_a_code0_mhz         17.44      21.444   21.586    17.331
+pm_a_code0_deg         61.871     62.136   61.647    62.105
+fu_a_code31_mhz        19.125     24.213   24.358    18.972
+pm_a_code31_deg        62.086     63.162   62.442    62.462
+pm_a_deg               61.871     62.136   61.647    62.105
+fu_b_code0_mhz         23.915     30.026   30.295    23.614
+pm_b_code0_deg         63.733     62.845   62.223    64
+fu_b_code31_mhz        23.781     29.848   30.114    23.482
+pm_b_code31_deg        63.505     62.494   61.858    63.777
+pm_b_deg               63.505     62.494   61.858    63.777
+fu_c_code0_mhz         30.391     37.621   38.043    29.975
+pm_c_code0_deg         67.653     68.451   67.999    67.86
+fu_c_code31_mhz        30.464     37.695   38.127    30.041
+pm_c_code31_deg        67.251     67.864   67.427    67.452
+pm_c_deg               67.251     67.864   67.427    67.452
 =====================  =========  =======  ========  ========
 
 bias
 ~~~~
 
-===========  =============  ======================  ======================  ======================
-figure       cold_high      hot_low                 slow_bcs                fast_wcs
-===========  =============  ======================  ======================  ======================
-run          ok             ok                      ok                      ok
-ib_final     1.473e-05      2.7696e-05              1.9744e-05              2.0048e-05
-idd_off      2.1305e-10     6.8627e-10              2.0327e-10              8.7527e-10
-idd_on       6.0816e-05     0.000109                7.8091e-05              7.956e-05
-t_set        5.0355e-06     5.0249e-06              5.0336e-06              5.0385e-06
-t_good       5.6456e-06     5.8497e-06              5.6776e-06              5.8304e-06
-t_good2      1.4705e-05     1.9017e-05              1.8359e-05              1.4823e-05
-bgood_vdd_v  2.646..2.6461  2.8515..2.8515          2.7529                  2.6673..2.6673
-bgood_at_2v  1.3555e-06     1.7505e-06..1.7505e-06  1.1295e-06..1.1295e-06  2.0913e-06..2.0913e-06
-start_us     0.035481       0.024911                0.033645                0.038523
-bgood_us     0.64557        0.84967                 0.6776                  0.83045
-ib_ua        14.73          27.696                  19.744                  20.048
-ibias_ua     60.816         109                     78.091                  79.56
-ioff_ua      0.00021305     0.00068627              0.00020327              0.00087527
-===========  =============  ======================  ======================  ======================
+===========  ======================  ======================  ======================  ======================
+figure       cold_high               hot_low                 slow_bcs                fast_wcs
+===========  ======================  ======================  ======================  ======================
+run          ok                      ok                      ok                      ok
+ib_final     1.4705e-05              2.7656e-05              1.9721e-05              2.0016e-05
+idd_off      2.1305e-10              6.8627e-10              2.0327e-10              8.7526e-10
+idd_on       6.0816e-05              0.000109                7.8091e-05              7.956e-05
+t_set        5.0357e-06              5.0289e-06              5.035e-06               5.0389e-06
+t_good       5.6456e-06              5.8499e-06              5.6761e-06              5.8304e-06
+t_good2      1.4736e-05              1.9077e-05              1.8402e-05              1.4867e-05
+bgood_vdd_v  2.6517..2.6517          2.8603..2.8603          2.7593                  2.6753..2.6753
+bgood_at_2v  1.3555e-06..1.3555e-06  1.7506e-06..1.7506e-06  1.1295e-06..1.1296e-06  2.0913e-06..2.0913e-06
+start_us     0.03572                 0.028937                0.035017                0.038927
+bgood_us     0.64564                 0.8499                  0.67607                 0.83041
+ib_ua        14.705                  27.656                  19.721                  20.016
+ibias_ua     60.816                  109                     78.091                  79.56
+ioff_ua      0.00021305              0.00068627              0.00020327              0.00087526
+===========  ======================  ======================  ======================  ======================
 
 peakdet
 ~~~~~~~
@@ -173,9 +176,9 @@ idd_ua      2.7992                                                              
 r4dac
 ~~~~~
 
-================  =========  ========  ========  ========
+================  =========  ========  ========  =========
 figure            cold_high  hot_low   slow_bcs  fast_wcs
-================  =========  ========  ========  ========
+================  =========  ========  ========  =========
 run               ok         ok        ok        ok
 r0_ohm            1888       1604.7    1576.5    1926.1
 r31_ohm           2393.4     2030.7    2003.2    2432.5
@@ -183,16 +186,16 @@ r15_ohm           2132.6     1810.8    1783      2171.1
 r16_ohm           2148.9     1824.5    1796.8    2187.5
 r2_ohm            2171.5     1816      1783.5    2212.2
 centre_ohm        2140.7     1817.7    1789.9    2179.3
-centre_lsb        -1.8893    0.12392   0.46554   -2.0123
-r0_swing_hi_ohm   1888       1604.7    1576.9    1926.2
-r0_swing_lo_ohm   1887.8     1604.6    1576.2    1926.2
+centre_lsb        -1.8893    0.12239   0.46554   -2.0123
+r0_swing_hi_ohm   1888.1     1604.7    1576.8    1926.1
+r0_swing_lo_ohm   1887.9     1604.5    1576.2    1926
 r31_swing_hi_ohm  2395.3     2031.9    2007.1    2433.1
 r31_swing_lo_ohm  2391.9     2029.7    2000.1    2432
-step_min_ohm      15.917     13.501    13.001    16.213
-step_max_ohm      16.778     14.04     14.716    16.489
+step_min_ohm      15.917     13.5      13.001    16.213
+step_max_ohm      16.778     14.041    14.716    16.489
 monotonic         1          1         1         1
-dnl_max_lsb       0.02911    0.021703  0.069238  0.009338
-================  =========  ========  ========  ========
+dnl_max_lsb       0.02911    0.021767  0.069238  0.0093381
+================  =========  ========  ========  =========
 
 lvlshift
 ~~~~~~~~
@@ -226,40 +229,40 @@ conveyor
 figure                cold_high    hot_low      slow_bcs     fast_wcs
 ====================  ===========  ===========  ===========  ===========
 run                   ok           ok           ok           ok
-idd_ua                455.287      842.507      598.888      622.812
-idd_soft_ua           723.095      1345.23      956.776      987.669
-vos_mv                -11.5385     -30.4046     -35.9362     1.12663
-vos_soft_mv           -11.5368     -30.3941     -35.9239     1.12444
-gyx_4m                0.99941      1.0111       1.0073       0.99907
-phyx_4m               173.85       175.02       175.14       173.78
-gxz_4m                0.98917      0.9638       0.97217      0.98904
+idd_ua                453.416      840.267      597.328      620.537
+idd_soft_ua           720.12       1341.59      954.256      984.052
+vos_mv                -11.4705     -30.2978     -35.877      1.19193
+vos_soft_mv           -11.4688     -30.2875     -35.8647     1.18972
+gyx_4m                0.99939      1.011        1.0073       0.99904
+phyx_4m               173.84       175.02       175.13       173.77
+gxz_4m                0.98918      0.96402      0.9723       0.98907
 phxz_4m               -178.67      -178.91      -178.95      -178.62
-gxz_soft_4m           0.93231      0.89008      0.90732      0.93061
-phxz_soft_4m          179.94       -179.62      180.22       180.04
-phyx_soft_4m          171.13       172.92       173.12       171
-a1                    1.2054e-10   1.4812e-10   1.4869e-10   1.2272e-10
-a2                    -2.3436e-11  -2.0144e-11  -2.1839e-11  -2.2326e-11
-a3                    -1.4127e-10  -1.7227e-10  -1.7502e-10  -1.387e-10
-a4                    2.3418e-11   2.2618e-11   2.2566e-11   2.3209e-11
-a5                    1.3618e-10   1.6008e-10   1.6377e-10   1.3363e-10
-a6                    -1.2463e-11  -1.1818e-11  -1.1953e-11  -1.2266e-11
-a7                    -1.3734e-10  -1.6549e-10  -1.6805e-10  -1.3476e-10
-a8                    1.5832e-11   1.5494e-11   1.5447e-11   1.5686e-11
-b1                    2.1042e-10   2.6301e-10   2.5801e-10   2.1522e-10
-b2                    -5.2734e-11  -4.7596e-11  -5.3163e-11  -4.942e-11
-b3                    -2.8063e-10  -3.4141e-10  -3.4636e-10  -2.7575e-10
-b4                    4.8333e-11   4.6889e-11   4.7412e-11   4.7247e-11
-comp_plain_pct        1.08553      3.43236      2.69818      1.09001
-comp_soft_pct         14.2466      13.962       14.8363      11.3035
-comp_soft_2x_pct      23.8226      22.4393      24.6442      21.0703
-gain_yx               0.99789      1.00016      0.998761     0.997554
-gain_yx_err_pct       1.1217       6.88029      15.4408      0.438482
-gain_xz               0.988699     0.964095     0.972194     0.988484
-gain_xz_err_pct       1.21869      1.29644      2.33283      0.391524
-soft_gain_yx          0.997757     0.999834     0.998557     0.99739
-soft_gain_yx_err_pct  1.12558      6.43739      14.696       0.455562
-rx_ohm                5.10665      4.49775      4.17506      5.74767
-soft_rx_ohm           4.88198      4.32727      3.98425      5.50087
+gxz_soft_4m           0.93242      0.89046      0.90754      0.93074
+phxz_soft_4m          179.93       -179.63      180.21       180.04
+phyx_soft_4m          171.12       172.92       173.12       170.99
+a1                    1.2053e-10   1.4816e-10   1.4871e-10   1.2272e-10
+a2                    -2.349e-11   -2.0183e-11  -2.188e-11   -2.2374e-11
+a3                    -1.4126e-10  -1.7225e-10  -1.7501e-10  -1.387e-10
+a4                    2.3459e-11   2.2637e-11   2.2591e-11   2.3243e-11
+a5                    1.3618e-10   1.601e-10    1.6378e-10   1.3363e-10
+a6                    -1.2492e-11  -1.1833e-11  -1.1971e-11  -1.229e-11
+a7                    -1.3734e-10  -1.6548e-10  -1.6805e-10  -1.3476e-10
+a8                    1.586e-11    1.5506e-11   1.5463e-11   1.571e-11
+b1                    2.1053e-10   2.6312e-10   2.5813e-10   2.1526e-10
+b2                    -5.2844e-11  -4.7678e-11  -5.324e-11   -4.9517e-11
+b3                    -2.8061e-10  -3.4139e-10  -3.4635e-10  -2.7574e-10
+b4                    4.8431e-11   4.6929e-11   4.7467e-11   4.732e-11
+comp_plain_pct        1.0839       3.41341      2.68633      1.08725
+comp_soft_pct         14.2407      13.9303      14.8184      11.2943
+comp_soft_2x_pct      23.7745      22.4027      24.6067      21.0479
+gain_yx               0.997883     1.00012      0.998753     0.997547
+gain_yx_err_pct       1.13224      6.83329      15.3914      0.439147
+gain_xz               0.988713     0.9643       0.97232      0.988509
+gain_xz_err_pct       1.23447      1.29004      2.33728      0.394033
+soft_gain_yx          0.99775      0.999798     0.99855      0.997384
+soft_gain_yx_err_pct  1.13595      6.39301      14.6505      0.456101
+rx_ohm                5.11753      4.51622      4.18573      5.75768
+soft_rx_ohm           4.89237      4.34382      3.99389      5.51042
 ====================  ===========  ===========  ===========  ===========
 
 Rows at the crossings
@@ -268,30 +271,29 @@ Rows at the crossings
 ===========================  ==================================================================================================================
 row                          verdict
 ===========================  ==================================================================================================================
-supply_current               missed on the schematic: 3.1383 mA (at most 2.5) at hot_low; 4 values from 1.7723 to 3.1383, 1 outside
-startup                      met on the schematic: 4.17589 us (at most 15) at hot_low; 4 values from 2.7064 to 4.1759
-phase_margin_a               met on the schematic: 61.6193 deg (at least 55) at slow_bcs; 4 values from 61.619 to 62.106
-phase_margin_b               met on the schematic: 61.8814 deg (at least 55) at slow_bcs; 4 values from 61.881 to 63.812
-phase_margin_c               met on the schematic: 67.2841 deg (at least 55) at cold_high; 4 values from 67.284 to 67.941
-bias_startup                 met on the schematic: 0.038523 us (at most 5) at fast_wcs; 4 values from 0.024911 to 0.038523
-startup_stretch              met on the schematic: 4.17589 us (at most 8) at hot_low; 4 values from 2.7064 to 4.1759
+supply_current               missed on the schematic: 3.1308 mA (at most 2.5) at hot_low; 4 values from 1.7656 to 3.1308, 1 outside
+startup                      met on the schematic: 4.05533 us (at most 15) at hot_low; 4 values from 2.7073 to 4.0553
+phase_margin_a               met on the schematic: 61.647 deg (at least 55) at slow_bcs; 4 values from 61.647 to 62.136
+phase_margin_b               met on the schematic: 61.8583 deg (at least 55) at slow_bcs; 4 values from 61.858 to 63.777
+phase_margin_c               met on the schematic: 67.2513 deg (at least 55) at cold_high; 4 values from 67.251 to 67.864
+bias_startup                 met on the schematic: 0.038927 us (at most 5) at fast_wcs; 4 values from 0.028937 to 0.038927
+startup_stretch              met on the schematic: 4.05533 us (at most 8) at hot_low; 4 values from 2.7073 to 4.0553
 peakdet_threshold            not measured: 2 of 4 runs gave no value:
 r4dac_monotonic              met on the schematic: 1 (at least 1) at cold_high; 4 values from 1 to 1
-r4dac_dnl                    met on the schematic: 0.0692382 LSB (at most 0.5) at slow_bcs; 4 values from 0.009338 to 0.069238
-mid_ripple                   missed on the schematic: 135.029 mV (at most 2) at hot_low; 4 values from 12.043 to 135.03, 4 outside
-bias_good_supply             met on the schematic: 2.851542 V (at least 2.4, at most 2.9) at hot_low; 7 values from 2.646 to 2.8515
+r4dac_dnl                    met on the schematic: 0.0692382 LSB (at most 0.5) at slow_bcs; 4 values from 0.0093381 to 0.069238
+mid_ripple                   missed on the schematic: 135.309 mV (at most 2) at hot_low; 4 values from 12.154 to 135.31, 4 outside
+bias_good_supply             met on the schematic: 2.86034 V (at least 2.4, at most 2.9) at hot_low; 7 values from 2.6517 to 2.8603
 level_shift_off              met on the schematic: 4.82473e-07 V (at most 0.3) at hot_low; 4 values from 1.7791e-09 to 4.8247e-07
-conveyor_gain_yx             missed on the schematic: 1.00016 (at least 0.99, at most 1) at hot_low; 4 values from 0.99755 to 1.0002, 1 outside
-conveyor_gain_yx_swing       missed on the schematic: 15.4408 % (at most 1) at slow_bcs; 4 values from 0.43848 to 15.441, 3 outside
-conveyor_gain_xz             missed on the schematic: 0.964095 (at least 0.99, at most 1) at hot_low; 4 values from 0.9641 to 0.9887, 4 outside
-conveyor_gain_xz_swing       missed on the schematic: 2.33283 % (at most 1) at slow_bcs; 4 values from 0.39152 to 2.3328, 3 outside
-conveyor_soft_gain_yx        met on the schematic: 0.999834 (at least 0.99, at most 1) at hot_low; 4 values from 0.99739 to 0.99983
-conveyor_soft_gain_yx_swing  missed on the schematic: 14.696 % (at most 1) at slow_bcs; 4 values from 0.45556 to 14.696, 3 outside
-conveyor_rx                  met on the schematic: 5.74767 Ohm (at most 20) at fast_wcs; 4 values from 4.1751 to 5.7477
-conveyor_soft_rx             met on the schematic: 5.50087 Ohm (at most 20) at fast_wcs; 4 values from 3.9842 to 5.5009
-mid_offset                   missed on the schematic: 95.8124 mV (at most 20) at fast_wcs; 4 values from 6.7711 to 95.812, 3 outside
+conveyor_gain_yx             missed on the schematic: 1.00012 (at least 0.99, at most 1) at hot_low; 4 values from 0.99755 to 1.0001, 1 outside
+conveyor_gain_yx_swing       missed on the schematic: 15.3914 % (at most 1) at slow_bcs; 4 values from 0.43915 to 15.391, 3 outside
+conveyor_gain_xz             missed on the schematic: 0.9643 (at least 0.99, at most 1) at hot_low; 4 values from 0.9643 to 0.98871, 4 outside
+conveyor_gain_xz_swing       missed on the schematic: 2.33728 % (at most 1) at slow_bcs; 4 values from 0.39403 to 2.3373, 3 outside
+conveyor_soft_gain_yx        met on the schematic: 0.999798 (at least 0.99, at most 1) at hot_low; 4 values from 0.99738 to 0.9998
+conveyor_soft_gain_yx_swing  missed on the schematic: 14.6505 % (at most 1) at slow_bcs; 4 values from 0.4561 to 14.65, 3 outside
+conveyor_rx                  met on the schematic: 5.75768 Ohm (at most 20) at fast_wcs; 4 values from 4.1857 to 5.7577
+conveyor_soft_rx             met on the schematic: 5.51042 Ohm (at most 20) at fast_wcs; 4 values from 3.9939 to 5.5104
+mid_offset                   missed on the schematic: 96.3778 mV (at most 20) at fast_wcs; 4 values from 6.3156 to 96.378, 3 outside
 ===========================  ==================================================================================================================
-
 
 Supply order
 ------------

@@ -455,7 +455,7 @@ slow the offset's standard deviation was 21.7 mV. Most of it comes from the shor
 mirror (MB, MR and MNR, 1 um long, 3 um² for MNR) and from the tails' drain voltages, which sit
 0.3 to 0.5 V below those of the diodes.
 
-Two changes were tried against ``mismatch_margin``. Neither is kept.
+Three changes were tried against ``mismatch_margin``. The first two are not kept.
 
 1. Reference and input tails 4 um long at the same W/L, the n tails 1.3 % wider to cancel the
    systematic part, and the output tails and compressor sources mirrored from their own 1 um
@@ -468,8 +468,24 @@ Two changes were tried against ``mismatch_margin``. Neither is kept.
 2. The same change in ``iccii`` alone, ``iccii_soft`` as before. 16 of 20 seeds read 7.6 to
    14.3 (15 of them at 10 or more), and 4 could not be read.
 
-A third attempt would have to take the compressor's sources into account, which set the
-threshold more strongly than the conveyors' offsets do.
+3. The ladder's gate drivers, so that a code step no longer kicks v2 past the window (see
+   "Kick of the code step"). On revision 3896479 at slow, on the drawn core, 18 of the 20 seeds
+   read 7.03 to 14.67 (``signoff sim signoff/quadosc.toml mc --corner slow --samples 20``). The
+   two others, seeds 8 and 13, sit with v2 106 and 110 mV below ``mid``, and the code step still
+   opens their window at 28.4 mV, or leaves one period below 20 mV.
+
+The compressor is not the source of the spread. Its describing-function conductance, with z
+driven by a 3.98 MHz sine about ``mid`` in a deck of the compressor alone at slow, read 6.0 to
+6.4 % of 1/R2 at 50 mV and 12.1 to 12.6 % at 200 mV over 8 mismatch seeds, which is 0.7 codes
+from least to most. The X offset of cc_b is, because it sets the DC of xa, so a DC current of
+xa/R4 runs through cc_a and its Z output, and every code step changes it. In the nominal ``mc``
+deck at slow of revision aed99c6, 45 mV in series with the Y input of cc_b moved xa by that much
+and read a threshold of 11.9 and 10.4 against 11.1, and a code-0 swing of 411 and 248 mV against
+277 mV. The same source in series with cc_a moved v2 alone, and read 11.1 and 11.2, with 271 and
+292 mV. A current of 25 uA into v1 moved v2 by 44 mV and the threshold to 8.3. Seeds 8 and 13
+with 50 uA into v1 fell into a second DC state, with v2 1.2 V below ``mid``. The DC of xa can be
+held at ``mid`` only by a servo on cc_b (its X offset moves 15.6 mV for each microampere at its
+gain node), which is not built.
 
 Extraction finger by finger
 ---------------------------
@@ -553,3 +569,28 @@ longest runs were ``peakreal`` at slow (17.1 min, 4.5 min at tt) and ``startup``
 clean-clone CI run took 15.1 min of wall time and 99 min of CPU: ``peakreal`` 5.4 min and
 ``startup`` 2.4 min at slow, and 1.1 to 1.6 min for each seed. Every figure of the two runs
 agrees to the printed digits, apart from ``peakreal`` at slow (4.46 and 4.49 mV).
+
+Kick of the code step
+---------------------
+
+The ``mc`` bench steps from code 31 to trial code 8 and fits the growth of v2 between 50 uV
+and 20 mV. Without mismatch, v2 swung 44 mV peak to peak in the 0.2 us after that step at tt
+and 65 mV at fast, from below 2 mV before it, so the window could not be read at fast. Each of
+the ladder's two gate lines a bit carries about 1 pF. The level shifter's 2/1 um output stage
+drove one of them and a 2/1 um inverter the complement, so the two lines moved tens of
+nanoseconds apart, and the charge that the gates couple into the ladder's nodes reached xa at
+two times instead of cancelling. cc_a passes it to v2 through its Z output.
+
+Three drivers were tried in the ``mc`` deck without mismatch (peak to peak of v2 in the 0.2 us
+after the step, tt and fast):
+
+- 32/16 um inverters fed from the level shifter, the complement line first: 22.4 and 28.0 mV,
+  fast still not read,
+- two small inverters, then 16/8 um inverters with the complement line first: 30.3 and 37.3 mV,
+- one small inverter, then 16/8 um inverters with the bypass pmos and series nmos line first and
+  the complement one gate delay later: 11.3 and 17.1 mV.
+
+The last is kept. It keeps one path of each bit on through every change, as before. The
+threshold then reads 13.21 at tt and 14.14 at fast (revision 3896479). With 32/16 um inverters
+after the small one, the run stopped on timestep too small at a ladder switch at fast, so the
+edges are not made steeper.
