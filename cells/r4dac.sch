@@ -33,7 +33,7 @@ N 400 200 360 200 {lab=n0}
 C {lab_wire.sym} 360 200 0 0 {name=w1 lab=n0}
 C {sg13g2_pr/cap_cpara.sym} 360 230 0 0 {name=CW_n0 model=cparasitic C=3.5f spiceprefix=X}
 C {lab_pin.sym} 360 260 0 0 {name=l2 lab=vss}
-P 4 5 410 -220 850 -220 850 1300 410 1300 410 -220 {dash=8}
+P 4 5 410 -220 850 -220 850 1000 410 1000 410 -220 {dash=8}
 T {bit 0, 15 ohm} 420 -250 0 0 0.35 0.35 {}
 T {bypass, on for a 0 bit, 15 ohm} 440 -200 0 0 0.2 0.2 {}
 T {pmos three times the nmos, so r is flat over the node voltage} 440 -180 0 0 0.2 0.2 {}
@@ -49,7 +49,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 630 120 3 0 {name=SN0 model=sg13_hv_nmos spicepre
 N 630 -100 660 -100 {lab=n1}
 N 630 100 630 70 {lab=vss}
 C {lab_pin.sym} 630 70 0 0 {name=l4 lab=vss}
-N 420 -140 630 -140 {lab=g0}
+N 420 -140 630 -140 {lab=d0}
 N 540 140 630 140 {lab=e0}
 N 400 400 570 400 {lab=n0}
 N 570 300 570 400 {lab=n0}
@@ -65,7 +65,7 @@ N 600 300 630 300 {lab=m0}
 N 600 500 600 470 {lab=vss}
 C {lab_pin.sym} 600 470 0 0 {name=l6 lab=vss}
 N 540 260 600 260 {lab=e0}
-N 420 540 600 540 {lab=g0}
+N 420 540 600 540 {lab=d0}
 C {sg13g2_pr/cap_cpara.sym} 660 430 0 0 {name=CW_m0 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 660 460 0 0 {name=l7 lab=vss}
 T {series switch, on for a 1 bit, equal to} 440 560 0 0 0.2 0.2 {}
@@ -78,8 +78,8 @@ N 760 400 860 400 {lab=n1}
 T {30 ohm units, wide so their heads} 440 620 0 0 0.2 0.2 {}
 T {are 15 % of them, two in parallel} 440 640 0 0 0.2 0.2 {}
 T {make the 15 ohm lsb} 440 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 760 0 0 {name=MJ0 model=sg13_hv_pmos spiceprefix=X w=16u l=0.45u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 880 0 0 {name=MI0 model=sg13_hv_nmos spiceprefix=X w=8u l=0.45u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 760 0 0 {name=MJ0 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 880 0 0 {name=MI0 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 N 480 700 480 730 {lab=vdd}
 C {lab_pin.sym} 480 700 0 0 {name=l8 lab=vdd}
 N 480 760 480 730 {lab=vdd}
@@ -91,10 +91,14 @@ N 480 880 480 910 {lab=vss}
 N 480 820 540 820 {lab=e0}
 N 440 760 440 820 {lab=d0}
 N 440 820 440 880 {lab=d0}
+N 420 820 440 820 {lab=d0}
+T {bit complement, its later} 580 860 0 0 0.2 0.2 {}
+T {edge keeps one path on} 580 880 0 0 0.2 0.2 {}
+T {through every change} 580 900 0 0 0.2 0.2 {}
 N 420 1040 420 960 {lab=d0}
-N 420 960 480 960 {lab=d0}
-N 420 680 420 540 {lab=g0}
-N 420 540 420 -140 {lab=g0}
+N 420 960 420 820 {lab=d0}
+N 420 820 420 540 {lab=d0}
+N 420 540 420 -140 {lab=d0}
 N 420 960 380 960 {lab=d0}
 C {sg13g2_pr/cap_cpara.sym} 380 990 0 0 {name=CW_d0 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 380 1020 0 0 {name=l10 lab=vss}
@@ -111,7 +115,7 @@ N 860 200 820 200 {lab=n1}
 C {lab_wire.sym} 820 200 0 0 {name=w4 lab=n1}
 C {sg13g2_pr/cap_cpara.sym} 820 230 0 0 {name=CW_n1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 820 260 0 0 {name=l12 lab=vss}
-P 4 5 870 -220 1310 -220 1310 1300 870 1300 870 -220 {dash=8}
+P 4 5 870 -220 1310 -220 1310 1000 870 1000 870 -220 {dash=8}
 T {bit 1, 30 ohm} 880 -250 0 0 0.35 0.35 {}
 N 860 0 1060 0 {lab=n1}
 N 1060 -100 1060 0 {lab=n1}
@@ -124,7 +128,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1090 120 3 0 {name=SN1 model=sg13_hv_nmos spicepr
 N 1090 -100 1120 -100 {lab=n2}
 N 1090 100 1090 70 {lab=vss}
 C {lab_pin.sym} 1090 70 0 0 {name=l14 lab=vss}
-N 880 -140 1090 -140 {lab=g1}
+N 880 -140 1090 -140 {lab=d1}
 N 1000 140 1090 140 {lab=e1}
 N 860 400 1030 400 {lab=n1}
 N 1030 300 1030 400 {lab=n1}
@@ -140,13 +144,13 @@ N 1060 300 1090 300 {lab=m1}
 N 1060 500 1060 470 {lab=vss}
 C {lab_pin.sym} 1060 470 0 0 {name=l16 lab=vss}
 N 1000 260 1060 260 {lab=e1}
-N 880 540 1060 540 {lab=g1}
+N 880 540 1060 540 {lab=d1}
 C {sg13g2_pr/cap_cpara.sym} 1120 430 0 0 {name=CW_m1 model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 1120 460 0 0 {name=l17 lab=vss}
 C {sg13g2_pr/rppd.sym} 1190 400 3 0 {name=U1 model=rppd spiceprefix=X w=16u l=1.58u b=0 body=vss m=1 value=30}
 N 1220 400 1320 400 {lab=n2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 920 760 0 0 {name=MJ1 model=sg13_hv_pmos spiceprefix=X w=16u l=0.45u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 880 0 0 {name=MI1 model=sg13_hv_nmos spiceprefix=X w=8u l=0.45u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 920 760 0 0 {name=MJ1 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 880 0 0 {name=MI1 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 N 940 700 940 730 {lab=vdd}
 C {lab_pin.sym} 940 700 0 0 {name=l18 lab=vdd}
 N 940 760 940 730 {lab=vdd}
@@ -158,10 +162,11 @@ N 940 880 940 910 {lab=vss}
 N 940 820 1000 820 {lab=e1}
 N 900 760 900 820 {lab=d1}
 N 900 820 900 880 {lab=d1}
+N 880 820 900 820 {lab=d1}
 N 880 1040 880 960 {lab=d1}
-N 880 960 940 960 {lab=d1}
-N 880 680 880 540 {lab=g1}
-N 880 540 880 -140 {lab=g1}
+N 880 960 880 820 {lab=d1}
+N 880 820 880 540 {lab=d1}
+N 880 540 880 -140 {lab=d1}
 N 880 960 840 960 {lab=d1}
 C {sg13g2_pr/cap_cpara.sym} 840 990 0 0 {name=CW_d1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 840 1020 0 0 {name=l20 lab=vss}
@@ -178,7 +183,7 @@ N 1320 200 1280 200 {lab=n2}
 C {lab_wire.sym} 1280 200 0 0 {name=w7 lab=n2}
 C {sg13g2_pr/cap_cpara.sym} 1280 230 0 0 {name=CW_n2 model=cparasitic C=4.5f spiceprefix=X}
 C {lab_pin.sym} 1280 260 0 0 {name=l22 lab=vss}
-P 4 5 1330 -220 1890 -220 1890 1300 1330 1300 1330 -220 {dash=8}
+P 4 5 1330 -220 1890 -220 1890 1000 1330 1000 1330 -220 {dash=8}
 T {bit 2, 60 ohm} 1340 -250 0 0 0.35 0.35 {}
 N 1320 0 1580 0 {lab=n2}
 N 1580 -100 1580 0 {lab=n2}
@@ -191,7 +196,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1610 120 3 0 {name=SN2 model=sg13_hv_nmos spicepr
 N 1610 -100 1640 -100 {lab=n3}
 N 1610 100 1610 70 {lab=vss}
 C {lab_pin.sym} 1610 70 0 0 {name=l24 lab=vss}
-N 1340 -140 1610 -140 {lab=g2}
+N 1340 -140 1610 -140 {lab=d2}
 N 1460 140 1610 140 {lab=e2}
 N 1320 400 1490 400 {lab=n2}
 N 1490 300 1490 400 {lab=n2}
@@ -207,15 +212,15 @@ N 1520 300 1550 300 {lab=m2}
 N 1520 500 1520 470 {lab=vss}
 C {lab_pin.sym} 1520 470 0 0 {name=l26 lab=vss}
 N 1460 260 1520 260 {lab=e2}
-N 1340 540 1520 540 {lab=g2}
+N 1340 540 1520 540 {lab=d2}
 C {sg13g2_pr/cap_cpara.sym} 1580 430 0 0 {name=CW_m2 model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 1580 460 0 0 {name=l27 lab=vss}
 C {sg13g2_pr/rppd.sym} 1650 400 3 0 {name=U2A model=rppd spiceprefix=X w=16u l=1.58u b=0 body=vss m=1 value=30}
 N 1680 400 1740 400 {}
 C {sg13g2_pr/rppd.sym} 1770 400 3 0 {name=U2B model=rppd spiceprefix=X w=16u l=1.58u b=0 body=vss m=1 value=30}
 N 1800 400 1900 400 {lab=n3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 760 0 0 {name=MJ2 model=sg13_hv_pmos spiceprefix=X w=16u l=0.45u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 880 0 0 {name=MI2 model=sg13_hv_nmos spiceprefix=X w=8u l=0.45u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 760 0 0 {name=MJ2 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 880 0 0 {name=MI2 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 N 1400 700 1400 730 {lab=vdd}
 C {lab_pin.sym} 1400 700 0 0 {name=l28 lab=vdd}
 N 1400 760 1400 730 {lab=vdd}
@@ -227,10 +232,11 @@ N 1400 880 1400 910 {lab=vss}
 N 1400 820 1460 820 {lab=e2}
 N 1360 760 1360 820 {lab=d2}
 N 1360 820 1360 880 {lab=d2}
+N 1340 820 1360 820 {lab=d2}
 N 1340 1040 1340 960 {lab=d2}
-N 1340 960 1400 960 {lab=d2}
-N 1340 680 1340 540 {lab=g2}
-N 1340 540 1340 -140 {lab=g2}
+N 1340 960 1340 820 {lab=d2}
+N 1340 820 1340 540 {lab=d2}
+N 1340 540 1340 -140 {lab=d2}
 N 1340 960 1300 960 {lab=d2}
 C {sg13g2_pr/cap_cpara.sym} 1300 990 0 0 {name=CW_d2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1300 1020 0 0 {name=l30 lab=vss}
@@ -247,7 +253,7 @@ N 1900 200 1860 200 {lab=n3}
 C {lab_wire.sym} 1860 200 0 0 {name=w10 lab=n3}
 C {sg13g2_pr/cap_cpara.sym} 1860 230 0 0 {name=CW_n3 model=cparasitic C=4.5f spiceprefix=X}
 C {lab_pin.sym} 1860 260 0 0 {name=l32 lab=vss}
-P 4 5 1910 -220 2710 -220 2710 1300 1910 1300 1910 -220 {dash=8}
+P 4 5 1910 -220 2710 -220 2710 1000 1910 1000 1910 -220 {dash=8}
 T {bit 3, 120 ohm} 1920 -250 0 0 0.35 0.35 {}
 N 1900 0 2280 0 {lab=n3}
 N 2280 -100 2280 0 {lab=n3}
@@ -260,7 +266,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2310 120 3 0 {name=SN3 model=sg13_hv_nmos spicepr
 N 2310 -100 2340 -100 {lab=n4}
 N 2310 100 2310 70 {lab=vss}
 C {lab_pin.sym} 2310 70 0 0 {name=l34 lab=vss}
-N 1920 -140 2310 -140 {lab=g3}
+N 1920 -140 2310 -140 {lab=d3}
 N 2040 140 2310 140 {lab=e3}
 N 1900 400 2070 400 {lab=n3}
 N 2070 300 2070 400 {lab=n3}
@@ -276,7 +282,7 @@ N 2100 300 2130 300 {lab=m3}
 N 2100 500 2100 470 {lab=vss}
 C {lab_pin.sym} 2100 470 0 0 {name=l36 lab=vss}
 N 2040 260 2100 260 {lab=e3}
-N 1920 540 2100 540 {lab=g3}
+N 1920 540 2100 540 {lab=d3}
 C {sg13g2_pr/cap_cpara.sym} 2160 430 0 0 {name=CW_m3 model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 2160 460 0 0 {name=l37 lab=vss}
 C {sg13g2_pr/rppd.sym} 2230 400 3 0 {name=U3A model=rppd spiceprefix=X w=16u l=1.58u b=0 body=vss m=1 value=30}
@@ -287,8 +293,8 @@ C {sg13g2_pr/rppd.sym} 2470 400 3 0 {name=U3C model=rppd spiceprefix=X w=16u l=1
 N 2500 400 2560 400 {}
 C {sg13g2_pr/rppd.sym} 2590 400 3 0 {name=U3D model=rppd spiceprefix=X w=16u l=1.58u b=0 body=vss m=1 value=30}
 N 2620 400 2720 400 {lab=n4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 760 0 0 {name=MJ3 model=sg13_hv_pmos spiceprefix=X w=16u l=0.45u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1960 880 0 0 {name=MI3 model=sg13_hv_nmos spiceprefix=X w=8u l=0.45u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 760 0 0 {name=MJ3 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 880 0 0 {name=MI3 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 N 1980 700 1980 730 {lab=vdd}
 C {lab_pin.sym} 1980 700 0 0 {name=l38 lab=vdd}
 N 1980 760 1980 730 {lab=vdd}
@@ -300,10 +306,11 @@ N 1980 880 1980 910 {lab=vss}
 N 1980 820 2040 820 {lab=e3}
 N 1940 760 1940 820 {lab=d3}
 N 1940 820 1940 880 {lab=d3}
+N 1920 820 1940 820 {lab=d3}
 N 1920 1040 1920 960 {lab=d3}
-N 1920 960 1980 960 {lab=d3}
-N 1920 680 1920 540 {lab=g3}
-N 1920 540 1920 -140 {lab=g3}
+N 1920 960 1920 820 {lab=d3}
+N 1920 820 1920 540 {lab=d3}
+N 1920 540 1920 -140 {lab=d3}
 N 1920 960 1880 960 {lab=d3}
 C {sg13g2_pr/cap_cpara.sym} 1880 990 0 0 {name=CW_d3 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1880 1020 0 0 {name=l40 lab=vss}
@@ -320,7 +327,7 @@ N 2720 200 2680 200 {lab=n4}
 C {lab_wire.sym} 2680 200 0 0 {name=w13 lab=n4}
 C {sg13g2_pr/cap_cpara.sym} 2680 230 0 0 {name=CW_n4 model=cparasitic C=4.5f spiceprefix=X}
 C {lab_pin.sym} 2680 260 0 0 {name=l42 lab=vss}
-P 4 5 2730 -220 4010 -220 4010 1300 2730 1300 2730 -220 {dash=8}
+P 4 5 2730 -220 4010 -220 4010 1000 2730 1000 2730 -220 {dash=8}
 T {bit 4, 240 ohm} 2740 -250 0 0 0.35 0.35 {}
 N 2720 0 3340 0 {lab=n4}
 N 3340 -100 3340 0 {lab=n4}
@@ -333,7 +340,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3370 120 3 0 {name=SN4 model=sg13_hv_nmos spicepr
 N 3370 -100 3400 -100 {lab=b}
 N 3370 100 3370 70 {lab=vss}
 C {lab_pin.sym} 3370 70 0 0 {name=l44 lab=vss}
-N 2740 -140 3370 -140 {lab=g4}
+N 2740 -140 3370 -140 {lab=d4}
 N 2860 140 3370 140 {lab=e4}
 N 2720 400 2890 400 {lab=n4}
 N 2890 300 2890 400 {lab=n4}
@@ -349,7 +356,7 @@ N 2920 300 2950 300 {lab=m4}
 N 2920 500 2920 470 {lab=vss}
 C {lab_pin.sym} 2920 470 0 0 {name=l46 lab=vss}
 N 2860 260 2920 260 {lab=e4}
-N 2740 540 2920 540 {lab=g4}
+N 2740 540 2920 540 {lab=d4}
 C {sg13g2_pr/cap_cpara.sym} 2980 430 0 0 {name=CW_m4 model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 2980 460 0 0 {name=l47 lab=vss}
 C {sg13g2_pr/rppd.sym} 3050 400 3 0 {name=U4A model=rppd spiceprefix=X w=16u l=1.58u b=0 body=vss m=1 value=30}
@@ -368,8 +375,8 @@ C {sg13g2_pr/rppd.sym} 3770 400 3 0 {name=U4G model=rppd spiceprefix=X w=16u l=1
 N 3800 400 3860 400 {}
 C {sg13g2_pr/rppd.sym} 3890 400 3 0 {name=U4H model=rppd spiceprefix=X w=16u l=1.58u b=0 body=vss m=1 value=30}
 N 3920 400 4020 400 {lab=b}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2780 760 0 0 {name=MJ4 model=sg13_hv_pmos spiceprefix=X w=16u l=0.45u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2780 880 0 0 {name=MI4 model=sg13_hv_nmos spiceprefix=X w=8u l=0.45u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2780 760 0 0 {name=MJ4 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2780 880 0 0 {name=MI4 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 N 2800 700 2800 730 {lab=vdd}
 C {lab_pin.sym} 2800 700 0 0 {name=l48 lab=vdd}
 N 2800 760 2800 730 {lab=vdd}
@@ -381,10 +388,11 @@ N 2800 880 2800 910 {lab=vss}
 N 2800 820 2860 820 {lab=e4}
 N 2760 760 2760 820 {lab=d4}
 N 2760 820 2760 880 {lab=d4}
+N 2740 820 2760 820 {lab=d4}
 N 2740 1040 2740 960 {lab=d4}
-N 2740 960 2800 960 {lab=d4}
-N 2740 680 2740 540 {lab=g4}
-N 2740 540 2740 -140 {lab=g4}
+N 2740 960 2740 820 {lab=d4}
+N 2740 820 2740 540 {lab=d4}
+N 2740 540 2740 -140 {lab=d4}
 N 2740 960 2700 960 {lab=d4}
 C {sg13g2_pr/cap_cpara.sym} 2700 990 0 0 {name=CW_d4 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2700 1020 0 0 {name=l50 lab=vss}
@@ -401,176 +409,3 @@ N 4020 200 3980 200 {lab=b}
 C {sg13g2_pr/cap_cpara.sym} 3980 230 0 0 {name=CW_b model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 3980 260 0 0 {name=l52 lab=vss}
 N 4020 0 4140 0 {lab=b}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 760 0 0 {name=MK0 model=sg13_hv_pmos spiceprefix=X w=16u l=0.45u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 880 0 0 {name=ML0 model=sg13_hv_nmos spiceprefix=X w=8u l=0.45u ng=2 m=1}
-N 700 700 700 730 {lab=vdd}
-C {lab_pin.sym} 700 700 0 0 {name=lk0 lab=vdd}
-N 700 760 700 730 {lab=vdd}
-N 700 910 700 940 {lab=vss}
-C {lab_pin.sym} 700 940 0 0 {name=ll0 lab=vss}
-N 700 880 700 910 {lab=vss}
-N 660 760 660 820 {lab=e0}
-N 660 820 660 880 {lab=e0}
-N 700 790 700 820 {lab=g0}
-N 700 820 700 850 {lab=g0}
-N 700 820 740 820 {lab=g0}
-N 740 820 740 680 {lab=g0}
-N 740 680 440 680 {lab=g0}
-N 440 680 420 680 {lab=g0}
-N 440 680 440 760 {lab=g0}
-C {lab_wire.sym} 740 760 0 0 {name=wg0 lab=g0}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 760 0 0 {name=MK1 model=sg13_hv_pmos spiceprefix=X w=16u l=0.45u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 880 0 0 {name=ML1 model=sg13_hv_nmos spiceprefix=X w=8u l=0.45u ng=2 m=1}
-N 1160 700 1160 730 {lab=vdd}
-C {lab_pin.sym} 1160 700 0 0 {name=lk1 lab=vdd}
-N 1160 760 1160 730 {lab=vdd}
-N 1160 910 1160 940 {lab=vss}
-C {lab_pin.sym} 1160 940 0 0 {name=ll1 lab=vss}
-N 1160 880 1160 910 {lab=vss}
-N 1120 760 1120 820 {lab=e1}
-N 1120 820 1120 880 {lab=e1}
-N 1160 790 1160 820 {lab=g1}
-N 1160 820 1160 850 {lab=g1}
-N 1160 820 1200 820 {lab=g1}
-N 1200 820 1200 680 {lab=g1}
-N 1200 680 900 680 {lab=g1}
-N 900 680 880 680 {lab=g1}
-N 900 680 900 760 {lab=g1}
-C {lab_wire.sym} 1200 760 0 0 {name=wg1 lab=g1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 760 0 0 {name=MK2 model=sg13_hv_pmos spiceprefix=X w=16u l=0.45u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 880 0 0 {name=ML2 model=sg13_hv_nmos spiceprefix=X w=8u l=0.45u ng=2 m=1}
-N 1620 700 1620 730 {lab=vdd}
-C {lab_pin.sym} 1620 700 0 0 {name=lk2 lab=vdd}
-N 1620 760 1620 730 {lab=vdd}
-N 1620 910 1620 940 {lab=vss}
-C {lab_pin.sym} 1620 940 0 0 {name=ll2 lab=vss}
-N 1620 880 1620 910 {lab=vss}
-N 1580 760 1580 820 {lab=e2}
-N 1580 820 1580 880 {lab=e2}
-N 1620 790 1620 820 {lab=g2}
-N 1620 820 1620 850 {lab=g2}
-N 1620 820 1660 820 {lab=g2}
-N 1660 820 1660 680 {lab=g2}
-N 1660 680 1360 680 {lab=g2}
-N 1360 680 1340 680 {lab=g2}
-N 1360 680 1360 760 {lab=g2}
-C {lab_wire.sym} 1660 760 0 0 {name=wg2 lab=g2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2180 760 0 0 {name=MK3 model=sg13_hv_pmos spiceprefix=X w=16u l=0.45u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2180 880 0 0 {name=ML3 model=sg13_hv_nmos spiceprefix=X w=8u l=0.45u ng=2 m=1}
-N 2200 700 2200 730 {lab=vdd}
-C {lab_pin.sym} 2200 700 0 0 {name=lk3 lab=vdd}
-N 2200 760 2200 730 {lab=vdd}
-N 2200 910 2200 940 {lab=vss}
-C {lab_pin.sym} 2200 940 0 0 {name=ll3 lab=vss}
-N 2200 880 2200 910 {lab=vss}
-N 2160 760 2160 820 {lab=e3}
-N 2160 820 2160 880 {lab=e3}
-N 2200 790 2200 820 {lab=g3}
-N 2200 820 2200 850 {lab=g3}
-N 2200 820 2240 820 {lab=g3}
-N 2240 820 2240 680 {lab=g3}
-N 2240 680 1940 680 {lab=g3}
-N 1940 680 1920 680 {lab=g3}
-N 1940 680 1940 760 {lab=g3}
-C {lab_wire.sym} 2240 760 0 0 {name=wg3 lab=g3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 760 0 0 {name=MK4 model=sg13_hv_pmos spiceprefix=X w=16u l=0.45u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 880 0 0 {name=ML4 model=sg13_hv_nmos spiceprefix=X w=8u l=0.45u ng=2 m=1}
-N 3020 700 3020 730 {lab=vdd}
-C {lab_pin.sym} 3020 700 0 0 {name=lk4 lab=vdd}
-N 3020 760 3020 730 {lab=vdd}
-N 3020 910 3020 940 {lab=vss}
-C {lab_pin.sym} 3020 940 0 0 {name=ll4 lab=vss}
-N 3020 880 3020 910 {lab=vss}
-N 2980 760 2980 820 {lab=e4}
-N 2980 820 2980 880 {lab=e4}
-N 3020 790 3020 820 {lab=g4}
-N 3020 820 3020 850 {lab=g4}
-N 3020 820 3060 820 {lab=g4}
-N 3060 820 3060 680 {lab=g4}
-N 3060 680 2760 680 {lab=g4}
-N 2760 680 2740 680 {lab=g4}
-N 2760 680 2760 760 {lab=g4}
-C {lab_wire.sym} 3060 760 0 0 {name=wg4 lab=g4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 1100 0 0 {name=MS0 model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=2 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1220 0 0 {name=MT0 model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
-N 480 960 480 1100 {lab=d0}
-N 480 1100 480 1160 {lab=d0}
-N 480 1160 480 1220 {lab=d0}
-N 520 1130 520 1160 {lab=db0}
-N 520 1160 520 1190 {lab=db0}
-N 520 1160 660 1160 {lab=db0}
-N 660 1160 660 880 {lab=db0}
-N 520 1040 520 1070 {lab=vdd}
-C {lab_pin.sym} 520 1040 0 0 {name=lps0 lab=vdd}
-N 520 1100 520 1070 {lab=vdd}
-N 520 1250 520 1280 {lab=vss}
-C {lab_pin.sym} 520 1280 0 0 {name=lns0 lab=vss}
-N 520 1220 520 1250 {lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1100 0 0 {name=MS1 model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=2 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1220 0 0 {name=MT1 model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
-N 940 960 940 1100 {lab=d1}
-N 940 1100 940 1160 {lab=d1}
-N 940 1160 940 1220 {lab=d1}
-N 980 1130 980 1160 {lab=db1}
-N 980 1160 980 1190 {lab=db1}
-N 980 1160 1120 1160 {lab=db1}
-N 1120 1160 1120 880 {lab=db1}
-N 980 1040 980 1070 {lab=vdd}
-C {lab_pin.sym} 980 1040 0 0 {name=lps1 lab=vdd}
-N 980 1100 980 1070 {lab=vdd}
-N 980 1250 980 1280 {lab=vss}
-C {lab_pin.sym} 980 1280 0 0 {name=lns1 lab=vss}
-N 980 1220 980 1250 {lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1420 1100 0 0 {name=MS2 model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=2 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 1220 0 0 {name=MT2 model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
-N 1400 960 1400 1100 {lab=d2}
-N 1400 1100 1400 1160 {lab=d2}
-N 1400 1160 1400 1220 {lab=d2}
-N 1440 1130 1440 1160 {lab=db2}
-N 1440 1160 1440 1190 {lab=db2}
-N 1440 1160 1580 1160 {lab=db2}
-N 1580 1160 1580 880 {lab=db2}
-N 1440 1040 1440 1070 {lab=vdd}
-C {lab_pin.sym} 1440 1040 0 0 {name=lps2 lab=vdd}
-N 1440 1100 1440 1070 {lab=vdd}
-N 1440 1250 1440 1280 {lab=vss}
-C {lab_pin.sym} 1440 1280 0 0 {name=lns2 lab=vss}
-N 1440 1220 1440 1250 {lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1100 0 0 {name=MS3 model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=2 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1220 0 0 {name=MT3 model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
-N 1980 960 1980 1100 {lab=d3}
-N 1980 1100 1980 1160 {lab=d3}
-N 1980 1160 1980 1220 {lab=d3}
-N 2020 1130 2020 1160 {lab=db3}
-N 2020 1160 2020 1190 {lab=db3}
-N 2020 1160 2160 1160 {lab=db3}
-N 2160 1160 2160 880 {lab=db3}
-N 2020 1040 2020 1070 {lab=vdd}
-C {lab_pin.sym} 2020 1040 0 0 {name=lps3 lab=vdd}
-N 2020 1100 2020 1070 {lab=vdd}
-N 2020 1250 2020 1280 {lab=vss}
-C {lab_pin.sym} 2020 1280 0 0 {name=lns3 lab=vss}
-N 2020 1220 2020 1250 {lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2820 1100 0 0 {name=MS4 model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=2 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2820 1220 0 0 {name=MT4 model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
-N 2800 960 2800 1100 {lab=d4}
-N 2800 1100 2800 1160 {lab=d4}
-N 2800 1160 2800 1220 {lab=d4}
-N 2840 1130 2840 1160 {lab=db4}
-N 2840 1160 2840 1190 {lab=db4}
-N 2840 1160 2980 1160 {lab=db4}
-N 2980 1160 2980 880 {lab=db4}
-N 2840 1040 2840 1070 {lab=vdd}
-C {lab_pin.sym} 2840 1040 0 0 {name=lps4 lab=vdd}
-N 2840 1100 2840 1070 {lab=vdd}
-N 2840 1250 2840 1280 {lab=vss}
-C {lab_pin.sym} 2840 1280 0 0 {name=lns4 lab=vss}
-N 2840 1220 2840 1250 {lab=vss}
-C {lab_wire.sym} 560 1160 0 0 {name=wdb0 lab=db0}
-C {lab_wire.sym} 1020 1160 0 0 {name=wdb1 lab=db1}
-C {lab_wire.sym} 1480 1160 0 0 {name=wdb2 lab=db2}
-C {lab_wire.sym} 2060 1160 0 0 {name=wdb3 lab=db3}
-C {lab_wire.sym} 2880 1160 0 0 {name=wdb4 lab=db4}
-T {a small inverter sharpens the code bit, then two 16/8 u inverters drive the 1 pF} 440 1320 0 0 0.2 0.2 {}
-T {of switch gates: the bypass pmos and series nmos first, their complements a gate} 440 1340 0 0 0.2 0.2 {}
-T {delay later, which keeps one path on and the code step's kick on v2 smallest} 440 1360 0 0 0.2 0.2 {}
