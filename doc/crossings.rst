@@ -52,7 +52,8 @@ Results
 -------
 
 The tables come from one ``make crossings`` run on revision 3896479 (``CROSSING_JOBS=4``),
-with the drawn conveyors (their extraction with each transistor's fingers merged) and the
+whose ladder gate drivers were later taken back (design notes, "Kick of the code step"), with
+the drawn conveyors (their extraction with each transistor's fingers merged) and the
 schematics of the other cells, beside other simulations. The run on revision 3bdb14a, before
 the conveyors' currents were switched by bias-good and the ladder's gate drivers were rebuilt,
 agrees within 2 mV of swing and offset and 0.2 degrees of phase margin, apart from the

@@ -455,7 +455,7 @@ slow the offset's standard deviation was 21.7 mV. Most of it comes from the shor
 mirror (MB, MR and MNR, 1 um long, 3 um² for MNR) and from the tails' drain voltages, which sit
 0.3 to 0.5 V below those of the diodes.
 
-Three changes were tried against ``mismatch_margin``. The first two are not kept.
+Three changes were tried against ``mismatch_margin``. None is kept.
 
 1. Reference and input tails 4 um long at the same W/L, the n tails 1.3 % wider to cancel the
    systematic part, and the output tails and compressor sources mirrored from their own 1 um
@@ -472,7 +472,8 @@ Three changes were tried against ``mismatch_margin``. The first two are not kept
    "Kick of the code step"). On revision 3896479 at slow, on the drawn core, 18 of the 20 seeds
    read 7.03 to 14.67 (``signoff sim signoff/quadosc.toml mc --corner slow --samples 20``). The
    two others, seeds 8 and 13, sit with v2 106 and 110 mV below ``mid``, and the code step still
-   opens their window at 28.4 mV, or leaves one period below 20 mV.
+   opens their window at 28.4 mV, or leaves one period below 20 mV. The drivers were taken
+   back, because they moved a solver stop into the ``peakreal`` run at fast (see below).
 
 The compressor is not the source of the spread. Its describing-function conductance, with z
 driven by a 3.98 MHz sine about ``mid`` in a deck of the compressor alone at slow, read 6.0 to
@@ -590,7 +591,15 @@ after the step, tt and fast):
 - one small inverter, then 16/8 um inverters with the bypass pmos and series nmos line first and
   the complement one gate delay later: 11.3 and 17.1 mV.
 
-The last is kept. It keeps one path of each bit on through every change, as before. The
+The last keeps one path of each bit on through every change, as before, and the
 threshold then reads 13.21 at tt and 14.14 at fast (revision 3896479). With 32/16 um inverters
 after the small one, the run stopped on timestep too small at a ladder switch at fast, so the
 edges are not made steeper.
+
+The clean-clone CI run of revision e7ae021 with these drivers ended in a failure: the
+``peakreal`` run at fast, whose code is held at 15 so that the ladder never switches, stopped
+on timestep too small at 50.26 us (node vdd), 10 ns after a comparator clock edge. The same deck
+with the former ladder subcircuit ran to its decision and read −6.51 mV, and clocking the
+comparator only from 2 us before the ramp left the stop where it was. As the comparator-edge
+stops are not understood (see "Solver stops at comparator edges"), the drivers were taken back
+in revision 13030a3, and the ladder is again the one of revision 3619a18.

@@ -161,7 +161,7 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
    * - 22
      - Seed 13 at slow read its threshold at 0.57 and did not start. The compressor's linear term was a difference of two large conductances set by three mirrors.
      - serious
-     - The cancellation is now a device ratio. Under mismatch the DC offset of v2 raised the compressor's conductance with its square (a seed 66 mV off lost 5 codes), so both pairs are referred to the mean of z. The offsets of the degenerated input stages (small split tails) still leave a spread of about ±3 codes. The ladder's gate lines are driven by a pre-driver and two 16/8 um inverters, which cut the kick of a code step to about a third, and 18 of the 20 seeds read 7.03 to 14.67 on the drawn core. Two seeds, whose X offset of cc_b puts xa about 100 mV off ``mid``, are still kicked past the growth window by the change of the DC current xa/R4 (open; three recorded attempts, design notes, "Offsets of the split-tail stages").
+     - The cancellation is now a device ratio. Under mismatch the DC offset of v2 raised the compressor's conductance with its square (a seed 66 mV off lost 5 codes), so both pairs are referred to the mean of z. The offsets of the degenerated input stages (small split tails) still leave a spread of about ±3 codes. The step to the bench's trial code kicks v2 past the growth window, so 6 of the 20 seeds cannot be read on the drawn core and 14 read 7.0 to 14.3. Ladder gate drivers that cut the kick to about a third read 18 of them, but moved a solver stop into the ``peakreal`` run at fast and were taken back. The two seeds still unread then have xa about 100 mV off ``mid`` from the X offset of cc_b (open; three recorded attempts, design notes, "Offsets of the split-tail stages").
      - locked rows ``mismatch_start``, ``mismatch_margin``; own row ``threshold_code_seeds``
    * - 23
      - A seed with its threshold at 3 starts at 141 mV and reads a margin of 3 LSB, yet no code reaches 200 mV.
@@ -211,7 +211,7 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
    * - 32
      - The drawn conveyors put 73 fF of wiring on the gain node q against 4.5 fF estimated. On their extraction the threshold code rose to 18.4 at tt and 16.1 at slow, and the swing at code 0 ran away to 1.0 V at fast.
      - serious
-     - The lead capacitor beside R3 is 1.2 pF in place of 0.3 pF, for 13.1 at tt and 11.0 at slow. At fast the step to the bench's trial code kicked v2 past the growth window, so the threshold was not read there, until the ladder's gate drivers were rebuilt (design notes, "Kick of the code step"). The ``mc`` bench then reads 13.21 at tt, 11.08 at slow and 14.14 at fast.
+     - The lead capacitor beside R3 is 1.2 pF in place of 0.3 pF, for 13.1 at tt and 11.0 at slow. At fast the step to the bench's trial code kicks v2 past the growth window, so the threshold is not read there (open). Rebuilt ladder gate drivers read it at 14.14, but were taken back (design notes, "Kick of the code step").
      - own row ``threshold_code``; locked rows ``frequency``, ``thd``, ``amplitude``, ``function`` on the extracted core; ``core_phase_margin`` in ``signoff/core.toml``
    * - 33
      - Magic's extraction has a device for each finger, and the ``cal`` run at tt on it did not finish in 30 min.
