@@ -47,11 +47,12 @@ conveyors, as are all other figures of the whole circuit. Corners are tt (3.3 V,
 (ss, 3.0 V, −40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives).
 
 The figures come from the `signoff run` of both configurations that `.ci/run` made on a clean
-clone of revision aed99c6, with the distribution's Python first on PATH and an empty HOME. The
+clone of revision 6bbd5ac, with the distribution's Python first on PATH and an empty HOME. The
 drawn core's own configuration ends in SIGNOFF PASS (drc, lvs, its planted layout fault and
 `corestab.pm_min_deg` at 56.1, 56.6 and 55.7 degrees at tt, slow and fast). The whole circuit
-ends in SIGNOFF OPEN, with its open items in `signoff/pending`. The whole CI run took 15.1 min
-of wall time and 99 min of CPU on 8 cores.
+ends in SIGNOFF OPEN, with its open items in `signoff/pending`. The whole CI run took 13.7 min
+of wall time and 89 min of CPU on 8 cores. The circuit and benches are those of revision
+aed99c6, whose CI run read the same figures.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
