@@ -51,8 +51,8 @@ cdone done 0 5f
 
 .control
 save v(vdd) v(vddd) v(v1) v(v2) v(bgood) v(xq.mid) v(xq.tap) v(xq.run) v(xq.en_hv) v(xq.strobe_hv)
-save v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xq.d0) v(xq.d1) v(xq.d2) v(xq.d3) v(xq.d4)
+save v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 * one step limit for the whole run: 20 ns lets the quiet ramp pass quickly,
 * and the oscillator's own error control takes shorter steps once it runs
 tran 2n $&tend 0 20n

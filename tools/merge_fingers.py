@@ -4,8 +4,9 @@ Magic writes every finger of a drawn transistor as a device of its own, and
 the cal run at tt did not finish in its 30 min on that netlist. Fingers that
 share gate, bulk, model, length and finger width and join the same two nets are
 one device: they become one instance with their count as ng, their widths
-summed and their junction areas and perimeters summed. Dummies with every terminal on one net are dropped. Every other line,
-every capacitor and resistor among them, is kept as it is.
+summed and their junction areas and perimeters summed. Dummies with every
+terminal on one net are dropped. Every other line, every capacitor and
+resistor among them, is kept as it is.
 """
 import re
 import sys
