@@ -24,10 +24,10 @@ rrst rst_src rst_n 1k
 vclk clk_src 0 pulse(0 {vddd} 1u 2n 2n 498n 1u)
 rclk clk_src clk 100
 
-* bias current and reference
-vib ib_src 0 {vdd}
+* bias current, its 10 Mohm source impedance returned at the pin's own 1 V level
+vib ib_src 0 1
 iib ib_src ibias 10u
-rib ib_src ibias 1meg
+rib ib_src ibias 10meg
 vvref vref_src 0 0.2
 rvref vref_src vref 1k
 

@@ -52,10 +52,10 @@ rc2 c2_src code2 500
 rc3 c3_src code3 500
 rc4 c4_src code4 500
 
-* bias current and reference
-vib ib_src 0 {vdd}
+* bias current, its 10 Mohm source impedance returned at the pin's own 1 V level
+vib ib_src 0 1
 iib ib_src ibias 10u
-rib ib_src ibias 1meg
+rib ib_src ibias 10meg
 vvref vref_src 0 0.2
 rvref vref_src vref 1k
 

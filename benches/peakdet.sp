@@ -19,8 +19,9 @@ bxa xas 0 v = 2*v(mids) - v(v2)
 rxa xas xa {rsrc}
 
 * bias, reference and clock
-ibias 0 ibias 10u
-rbias ibias 0 1meg
+vib ib_src 0 1
+iib ib_src ibias 10u
+rib ib_src ibias 10meg
 vvref vrefs 0 0.2
 rvref vrefs vref 1k
 vclk clks 0 pulse(0 {vdd} 0.25u 5n 5n 495n 1u)

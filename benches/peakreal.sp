@@ -19,9 +19,9 @@ vsup vsup 0 pwl(0 0 {tramp} {vdd})
 rsup vsup vdd 0.5
 ven en_src 0 pwl(0 0 {ten} 0 {ten+5n} {vdd})
 ren en_src en 1k
-vib ib_src 0 {vdd}
+vib ib_src 0 1
 iib ib_src ibias 10u
-rib ib_src ibias 1meg
+rib ib_src ibias 10meg
 vvref vref_src 0 0.2
 rvref vref_src vref 1k
 vclk clk_src 0 pulse(0 {vdd} 0.25u 5n 5n 495n 1u)

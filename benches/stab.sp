@@ -8,9 +8,9 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 ven en_src 0 {vdd}
 ren en_src en 1k
-vib ib_src 0 {vdd}
+vib ib_src 0 1
 iib ib_src ibias 10u
-rib ib_src ibias 1meg
+rib ib_src ibias 10meg
 
 * both ends of the ladder: every bit low or every bit high
 vcode code_src 0 {code*vdd/31}

@@ -26,10 +26,10 @@ rc2 code2 0 1k
 rc3 code3 0 1k
 rc4 code4 0 1k
 
-* bias current and reference
-vib ib_src 0 {vdd}
+* bias current, its 10 Mohm source impedance returned at the pin's own 1 V level
+vib ib_src 0 1
 iib ib_src ibias 10u
-rib ib_src ibias 1meg
+rib ib_src ibias 10meg
 vvref vref_src 0 0.2
 rvref vref_src vref 1k
 

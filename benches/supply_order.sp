@@ -19,10 +19,10 @@ rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+5n} {vddd})
 rrst rst_src rst_n 1k
 
-* bias current and reference
-vib ib_src 0 pwl(0 0 {tup} 0 {tup+tramp} {vdd})
+* bias current, its 10 Mohm source impedance returned at the pin's own 1 V level, and reference
+vib ib_src 0 1
 iib ib_src ibias 10u
-rib ib_src ibias 1meg
+rib ib_src ibias 10meg
 vvref vref_src 0 0.2
 rvref vref_src vref 1k
 
