@@ -14,7 +14,7 @@ VENV := build/venv
 PYTHON_READY := $(VENV)/ready
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist logic venv layout extract layout_png sim cal test signoff clean crossings supply_order
+.PHONY: all netlist logic venv layout extract layout_png sim cal test signoff clean crossings supply_order cal_seeds
 
 all: netlist logic layout extract
 
@@ -82,19 +82,28 @@ clean:
 # each block's shortest bench at the crossings of the specification's ranges,
 # two runs at a time, outside CI; the table goes into doc/crossings.rst by hand
 CROSSINGS := crossings/crossings.toml
-CROSSING_BENCHES := bias r4dac lvlshift peakdet conveyor stab startup
+CROSSING_BENCHES := bias r4dac lvlshift peakdet conveyor stab startup cal
 CROSSING_CORNERS := cold_high,hot_low,slow_bcs,fast_wcs
 CROSSING_JOBS ?= 2
 
-crossings: netlist logic venv
+crossings: netlist logic venv extract
 	@mkdir -p build/crossings
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings/sim \
 	  >build/crossings/sim.log 2>&1; status=$$?; cat build/crossings/sim.log; \
 	python3 -m tools.crossings build/crossings/sim.log build/crossings/sim/spec >build/crossings/table.rst && \
 	echo "table in build/crossings/table.rst, revision $$(git rev-parse --short HEAD)"; exit $$status
 
+# the whole calibration on twenty mismatch seeds at slow, outside CI
+SEED_JOBS ?= 4
+
+cal_seeds: netlist logic venv extract
+	@mkdir -p build/cal_seeds
+	signoff sim $(CONFIG) cal --corner slow --samples 20 -j $(SEED_JOBS) --out build/cal_seeds/sim \
+	  >build/cal_seeds/sim.log 2>&1; status=$$?; cat build/cal_seeds/sim.log; \
+	echo "revision $$(git rev-parse --short HEAD)"; exit $$status
+
 # whole circuit with vddd up first and vdd ramped over 1 ms
-supply_order: netlist logic venv
+supply_order: netlist logic venv extract
 	@mkdir -p build/supply_order
 	signoff sim $(CROSSINGS) supply_order --corner $(CORNER) --out build/supply_order/$(CORNER)
 

@@ -13,6 +13,7 @@ AMPLITUDE_AFTER_DONE = 40e-6
 AMPLITUDE_SPAN = 2e-6
 SETTLE_AFTER_DONE = 5e-6
 SETTLED_CYCLES = 20
+TOP_CODE = 31
 
 
 def read_columns(path, names):
@@ -50,7 +51,7 @@ def read_figures(path, names):
 
 def calibration(folder):
     time, wave = read_columns(folder / "cal_wave.txt", ["v1", "v2", "done"])
-    deck = read_figures(folder / "run.log", ["r_replica_ohm", "c_replica_pf"])
+    deck = read_figures(folder / "run.log", ["r_replica_ohm", "c_replica_pf", "code"])
 
     done_level = 0.5 * wave["done"].max()
     rising = measure.rising_crossings(time, wave["done"], done_level)
@@ -80,7 +81,15 @@ def calibration(folder):
         "thd_dbc": measure.thd_dbc(t_set, v1_set, SETTLED_CYCLES),
         "quad_err_deg": abs(measure.worst_magnitude(errors)),
         "quad_err_signed_deg": float(np.mean(errors)),
+        "code_margin_lsb": code_margin(deck["code"]),
     }
+
+
+def code_margin(code):
+    """Distance of the calibrated code from the nearer end of the trim range."""
+    if not (code == int(code) and 0 <= code <= TOP_CODE):
+        raise measure.MeasureError(f"code {code} is not one of 0 to {TOP_CODE}")
+    return float(min(code, TOP_CODE - code))
 
 
 def report(label, figures_of):

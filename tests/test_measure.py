@@ -115,14 +115,14 @@ def test_worst_of_nothing_fails():
 
 # post script on a synthetic run
 
-def write_run(folder, stop=60e-6, done_at=10e-6, r=2000.0, c_pf=20.0, log=None):
+def write_run(folder, stop=60e-6, done_at=10e-6, r=2000.0, c_pf=20.0, log=None, code=9):
     time = uneven_time(stop, seed=3)
     v1 = sine(time, phase_deg=90, third=0.003)
     v2 = sine(time)
     done = np.where(time > done_at, 1.2, 0.0)
     columns = np.column_stack([time, v1, time, v2, time, done])
     np.savetxt(folder / "cal_wave.txt", columns)
-    text = log if log is not None else f"r_replica_ohm = {r}\nc_replica_pf = {c_pf}\n"
+    text = log if log is not None else f"r_replica_ohm = {r}\nc_replica_pf = {c_pf}\ncode = {code}\n"
     (folder / "run.log").write_text(text)
 
 
@@ -186,6 +186,24 @@ def test_post_fails_when_done_never_rises(tmp_path):
 
 def test_post_fails_when_the_run_ends_early(tmp_path):
     write_run(tmp_path, stop=40e-6, done_at=10e-6)
+    with pytest.raises(measure.MeasureError):
+        post.calibration(tmp_path)
+
+
+@pytest.mark.parametrize("code, margin", [(3, 3), (28, 3), (29, 2), (0, 0), (31, 0)])
+def test_code_margin_from_either_end(tmp_path, code, margin):
+    write_run(tmp_path, code=code)
+    assert post.calibration(tmp_path)["code_margin_lsb"] == margin
+
+
+@pytest.mark.parametrize("code", [-1, 32, 7.5])
+def test_code_margin_of_an_impossible_code_fails(code):
+    with pytest.raises(measure.MeasureError):
+        post.code_margin(code)
+
+
+def test_post_fails_without_the_code(tmp_path):
+    write_run(tmp_path, log="r_replica_ohm = 2000\nc_replica_pf = 20\n")
     with pytest.raises(measure.MeasureError):
         post.calibration(tmp_path)
 
