@@ -152,24 +152,43 @@ foreach code 0 4 8 12 16 20 24 28 31
   let yre = real(y)
   let yim = imag(y)
   wrdata mc_ac_{$code}.txt yre yim
-  meas ac fres when yim=0 rise=1
-  meas ac gres find yre at=fres
 
-  * first code whose conductance turns positive: interpolate the threshold
-  if $found eq 0
-    if gres ge 0
-      if $first eq 1
-        let thv = 0
-      else
-        let thv = $cprev + (c - $cprev) * $gprev / ($gprev - gres)
+  * parallel resonance: the rising zero of the susceptance nearest 3.98 MHz, if any
+  let fr = real(frequency)
+  let k = 0
+  let fres = -1
+  let gres = 0
+  while k lt length(fr) - 1
+    if yim[k] lt 0 and yim[k + 1] ge 0
+      let x = -yim[k] / (yim[k + 1] - yim[k])
+      let fx = fr[k] + x * (fr[k + 1] - fr[k])
+      if fres lt 0 or abs(fx - 3.98e6) lt abs(fres - 3.98e6)
+        let fres = fx
+        let gres = yre[k] + x * (yre[k + 1] - yre[k])
       end
-      set th = $&thv
-      set found = 1
     end
+    let k = k + 1
   end
-  set first = 0
-  set gprev = $&gres
-  set cprev = $code
+  echo "code $code: resonance $&fres Hz, conductance $&gres S"
+
+  * first code whose conductance turns positive: interpolate the threshold.
+  * A code with no resonance in the sweep grows too fast to have one and is passed over
+  if fres gt 0
+    if $found eq 0
+      if gres ge 0
+        if $first eq 1
+          let thv = c
+        else
+          let thv = $cprev + (c - $cprev) * $gprev / ($gprev - gres)
+        end
+        set th = $&thv
+        set found = 1
+      end
+    end
+    set first = 0
+    set gprev = $&gres
+    set cprev = $code
+  end
 end
 
 * step to the decay code, three above the threshold, after the code-0 settle

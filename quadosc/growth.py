@@ -1,9 +1,10 @@
-"""Envelope of a sine whose amplitude grows or decays, and the margin of a code to the trim range."""
+"""Envelope of v2, and the code that the calibration reaches from the threshold and the code-0 swing."""
 import numpy as np
 
 from quadosc import measure
 
 NOMINAL_FREQUENCY = 3.98e6
+REFERENCE = 200e-3
 FLOOR = 50e-6
 TOP_CODE = 31
 MIN_CYCLES = 2
@@ -60,3 +61,17 @@ def envelope(time, value, start, stop, guess=NOMINAL_FREQUENCY):
 
 def margin_lsb(threshold):
     return min(threshold, TOP_CODE - threshold)
+
+
+def calibrated_code(threshold, swing_code0, reference=REFERENCE):
+    """Highest code, as a real number, whose settled swing still reaches the reference.
+
+    The square of the settled swing falls linearly with the code and vanishes at
+    the threshold, so the swing settled at code 0 fixes the slope. A swing below
+    the reference at code 0 gives a negative code: no code reaches it.
+    """
+    if not (np.isfinite(threshold) and np.isfinite(swing_code0) and swing_code0 > 0):
+        raise measure.MeasureError(f"no calibrated code from threshold {threshold} and swing {swing_code0}")
+    if threshold <= 0:
+        return float(threshold)
+    return float(threshold * (1 - (reference / swing_code0) ** 2))

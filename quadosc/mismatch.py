@@ -10,7 +10,6 @@ from quadosc import growth, measure
 from quadosc.post import read_columns, read_figures
 
 R2 = 2e3
-REFERENCE = 200e-3
 DECAY_STEP = 3
 STARTED = 100e-3
 # the swing left after the decay is read over the last periods of the run
@@ -77,22 +76,10 @@ def crossing_code(codes, values, level=0.0):
     return float(codes[first] - shifted[first] / slope)
 
 
-def calibrated_code(codes, conductances, swing_code0, reference=REFERENCE):
-    """Highest code, as a real number, whose settled swing still reaches the reference.
-
-    The compression's conductance grows with the square of the swing, so the
-    square of the settled swing follows the negative conductance of the loop
-    from code to code, scaled by the swing settled at code 0.
-    """
-    codes = np.asarray(codes, dtype=float)
-    conductances = np.asarray(conductances, dtype=float)
-    if not (np.isfinite(swing_code0) and swing_code0 > 0):
-        raise measure.MeasureError(f"no calibrated code from a code-0 swing of {swing_code0}")
-    if codes.size == 0 or codes[0] != 0:
-        raise measure.MeasureError("the conductance at code 0 is not among the codes")
-    if not conductances[0] < 0:
-        raise measure.MeasureError("the loop does not grow at code 0")
-    return crossing_code(codes, conductances, conductances[0] * (reference / swing_code0) ** 2)
+def resonance_at(state, code):
+    """Resonance at a real code, held at the nearest code read beyond the codes read."""
+    read = state["read"]
+    return float(np.interp(np.clip(code, read[0], read[-1]), read, state["f_res"]))
 
 
 def decay_code(threshold):
@@ -119,32 +106,43 @@ def read_operating_points(folder):
 
 
 def loop(folder):
-    """Operating points, resonance and conductance at each code, and the threshold."""
+    """Operating points at each code, resonance and conductance where the loop has one, and the threshold.
+
+    A code far below the threshold can grow too fast for the susceptance to
+    cross zero in the sweep; it is noted and left out.
+    """
     state = read_operating_points(folder)
     codes = state["code"]
     if codes[0] != 0:
         raise measure.MeasureError(f"the codes start at {codes[0]:g}, not at the start code 0")
-    resonances, conductances = [], []
+    read, resonances, conductances, notes = [], [], [], []
     for code in codes:
         frequency, wave = read_columns(folder / f"mc_ac_{int(code)}.txt", ["yre", "yim"])
-        found = resonance(frequency, wave["yre"], wave["yim"])
+        try:
+            found = resonance(frequency, wave["yre"], wave["yim"])
+        except measure.MeasureError as error:
+            notes.append(f"code {int(code)}: {error}")
+            continue
+        read.append(code)
         resonances.append(found[0])
         conductances.append(found[1])
+    state["read"] = np.array(read)
     state["f_res"] = np.array(resonances)
     state["g"] = np.array(conductances)
-    state["th"] = crossing_code(codes, state["g"])
+    state["th"] = crossing_code(state["read"], state["g"])
+    state["notes"] = notes
     return state
 
 
 def mismatch(folder):
     """Figures of one seed and the reasons for any that could not be read."""
     state = loop(folder)
-    codes, conductance = state["code"], state["g"]
+    codes, read, conductance = state["code"], state["read"], state["g"]
+    reasons = list(state["notes"])
     figures = {"th_code": state["th"], "margin_lsb": growth.margin_lsb(state["th"])}
-    for code, value in zip(codes, conductance):
+    for code, value in zip(read, conductance):
         figures[f"g_code{int(code)}_pct"] = 100 * R2 * value
-    figures["g_step_pct"] = 100 * R2 * (conductance[-1] - conductance[0]) / (codes[-1] - codes[0])
-    figures["f_th_mhz"] = np.interp(np.clip(state["th"], codes[0], codes[-1]), codes, state["f_res"]) / 1e6
+    figures["f_th_mhz"] = resonance_at(state, state["th"]) / 1e6
     figures["idd_op_ma"] = 1e3 * state["idd"][0]
     figures["hold_max_uv"] = 1e6 * max(np.abs(state["hold1"]).max(), np.abs(state["hold2"]).max())
 
@@ -155,7 +153,6 @@ def mismatch(folder):
         raise measure.MeasureError("the step times do not increase")
     if time[-1] < t["t_stop"] - 1e-9:
         raise measure.MeasureError(f"the run ends at {time[-1]:g} s, before {t['t_stop']:g} s")
-    reasons = []
 
     # code-0 start and settled swing
     _, started, _ = growth.envelope(time, wave["dv2"], t["t_enable"], t["t_step"])
@@ -178,10 +175,10 @@ def mismatch(folder):
     # the code the calibration would reach, and the frequency there
     if "amp_code0_mv" in figures:
         try:
-            cal = calibrated_code(codes, conductance, figures["amp_code0_mv"] / 1e3)
+            cal = growth.calibrated_code(state["th"], figures["amp_code0_mv"] / 1e3)
             figures["cal_code"] = cal
             figures["cal_margin_lsb"] = growth.margin_lsb(cal)
-            f_cal = np.interp(np.clip(cal, codes[0], codes[-1]), codes, state["f_res"])
+            f_cal = resonance_at(state, cal)
             figures["f_cal_mhz"] = f_cal / 1e6
             figures["f_code0_err_pct"] = 100 * (figures["f_code0_mhz"] * 1e6 / f_cal - 1)
         except measure.MeasureError as error:

@@ -42,3 +42,21 @@ def test_envelope_outside_the_run_fails():
                                                (-1.0, -1.0), (33.0, -2.0)])
 def test_margin_to_the_nearer_end(threshold, margin):
     assert growth.margin_lsb(threshold) == pytest.approx(margin)
+
+
+# the calibrated code follows the square of the code-0 swing against the reference
+@pytest.mark.parametrize("threshold, swing, code", [(13.0, 0.3, 13.0 * 5 / 9), (28.0, 0.25, 10.08),
+                                                    (30.0, 0.6, 30.0 * 8 / 9), (-2.0, 0.05, -2.0)])
+def test_calibrated_code(threshold, swing, code):
+    assert growth.calibrated_code(threshold, swing) == pytest.approx(code, abs=1e-9)
+
+
+def test_calibrated_code_below_the_reference_is_negative():
+    assert growth.calibrated_code(3.0, 0.141) < 0
+    assert growth.calibrated_code(3.0, 0.141) == pytest.approx(-3.04, abs=0.01)
+
+
+@pytest.mark.parametrize("swing", [0.0, -0.2, math.nan])
+def test_calibrated_code_without_a_swing_fails(swing):
+    with pytest.raises(measure.MeasureError):
+        growth.calibrated_code(13.0, swing)

@@ -27,13 +27,15 @@ def admittance(frequency, conductance, resonance):
     return conductance + 1j * (omega * C2 - omega0 ** 2 * C2 / omega)
 
 
-def write_loop(folder, threshold=13.0, step_pct=1.0, resonance=3.9e6, codes=CODES, offsets=None):
+def write_loop(folder, threshold=13.0, step_pct=1.0, resonance=3.9e6, codes=CODES, offsets=None, unread=()):
     offsets = offsets or {}
     frequency = np.linspace(2e6, 8e6, 241)
     rows = []
     for code in codes:
         conductance = step_pct / 100 / mismatch.R2 * (code - threshold)
         y = admittance(frequency, conductance, resonance)
+        if code in unread:
+            y = conductance + 1j * (1e-5 + 0 * frequency)
         np.savetxt(folder / f"mc_ac_{code}.txt", np.column_stack([frequency, y.real, frequency, y.imag]))
         state = {name: value + offsets.get(name, 0.0) for name, value in REST.items()}
         rows.append([code, state["mid"], state["dv1"], state["dv2"], state["dxa"], 2.36e-3, 1e-7, -2e-7])
@@ -128,21 +130,6 @@ def test_conductance_falling_with_the_code_fails():
         mismatch.crossing_code(codes, -5e-6 * (codes - 13))
 
 
-def test_calibrated_code_from_the_code0_swing():
-    codes = np.array(CODES, dtype=float)
-    g = 5e-6 * (codes - 13)
-    assert mismatch.calibrated_code(codes, g, 0.3) == pytest.approx(13 * 5 / 9)
-    assert mismatch.calibrated_code(codes, g, 0.6) == pytest.approx(13 * 8 / 9)
-    assert mismatch.calibrated_code(codes, g, 0.15) < 0
-
-
-@pytest.mark.parametrize("swing", [0.0, -0.2, math.nan])
-def test_calibrated_code_without_a_swing_fails(swing):
-    codes = np.array(CODES, dtype=float)
-    with pytest.raises(measure.MeasureError):
-        mismatch.calibrated_code(codes, 5e-6 * (codes - 13), swing)
-
-
 @pytest.mark.parametrize("threshold, code", [(12.99, 16), (13.0, 16), (13.2, 17), (28.4, 31), (-5.0, 0)])
 def test_decay_code(threshold, code):
     assert mismatch.decay_code(threshold) == code
@@ -157,7 +144,6 @@ def test_run_with_known_answers(tmp_path):
     assert figures["th_code"] == pytest.approx(13.0, abs=1e-3)
     assert figures["margin_lsb"] == pytest.approx(13.0, abs=1e-3)
     assert figures["g_code0_pct"] == pytest.approx(-13.0, rel=1e-3)
-    assert figures["g_step_pct"] == pytest.approx(1.0, rel=1e-3)
     assert figures["f_th_mhz"] == pytest.approx(3.9, rel=1e-3)
     assert figures["starts"] == 1
     assert figures["amp_code0_mv"] == pytest.approx(300, rel=0.005)
@@ -169,6 +155,23 @@ def test_run_with_known_answers(tmp_path):
     assert figures["decay_code"] == 16
     assert figures["amp_decay_mv"] == pytest.approx(300 * math.exp(-3e5 * 14.75e-6), rel=0.05)
     assert figures["op_state_err_mv"] == pytest.approx(0, abs=0.05)
+
+
+def test_code_without_a_resonance_is_left_out(tmp_path):
+    write_loop(tmp_path, threshold=13.0, unread=(0,))
+    write_run(tmp_path, decay_code=16)
+    figures, reasons = mismatch.mismatch(tmp_path)
+    assert "g_code0_pct" not in figures
+    assert figures["g_code4_pct"] == pytest.approx(-9.0, rel=1e-3)
+    assert figures["th_code"] == pytest.approx(13.0, abs=1e-3)
+    assert any("code 0" in reason for reason in reasons)
+
+
+def test_fewer_than_two_codes_with_a_resonance_fail(tmp_path):
+    write_loop(tmp_path, threshold=13.0, unread=tuple(CODES[1:]))
+    write_run(tmp_path, decay_code=16)
+    with pytest.raises(measure.MeasureError):
+        mismatch.mismatch(tmp_path)
 
 
 @pytest.mark.parametrize("threshold, margin", [(2.6, 2.6), (27.0, 4.0)])
