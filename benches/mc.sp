@@ -56,7 +56,7 @@ iinj 0 v2 dc 0 ac 1
 * the operating point with v1 and v2 free falls into a latched state or fails, and
 * held against ground it latches mid at 2.8 V. So v1 and v2 are held on mid through
 * 1 kH, and the control block sets the hold voltages so that no current flows in
-* them. Above 2 MHz each adds less than 1e-7 S of susceptance. The holds are
+* them. Above 2 MHz each adds less than 0.1 nS of susceptance. The holds are
 * 0 V in the transient and opened before it.
 vhold1 hold1 xq.mid dc 0 pwl(0 0 1 0)
 lhold1 v1 hold1 1k
