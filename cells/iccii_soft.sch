@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-P 4 5 -180 -720 460 -720 460 160 -180 160 -180 -720 {dash=8}
-P 4 5 480 -720 1260 -720 1260 160 480 160 480 -720 {dash=8}
-P 4 5 1320 -720 2100 -720 2100 160 1320 160 1320 -720 {dash=8}
-P 4 5 2140 -720 3000 -720 3000 160 2140 160 2140 -720 {dash=8}
-P 4 5 3040 -720 4220 -720 4220 160 3040 160 3040 -720 {dash=8}
+P 4 5 -180 -720 460 -720 460 240 -180 240 -180 -720 {dash=8}
+P 4 5 480 -720 1260 -720 1260 240 480 240 480 -720 {dash=8}
+P 4 5 1320 -720 2100 -720 2100 240 1320 240 1320 -720 {dash=8}
+P 4 5 2140 -720 3000 -720 3000 240 2140 240 2140 -720 {dash=8}
+P 4 5 3040 -720 4220 -720 4220 240 3040 240 3040 -720 {dash=8}
 T {iccii_soft: ICCII- conveyor with the soft compressor on z} -180 -860 0 0 0.8 0.8 {}
 T {bias mirror} -170 -710 0 0 0.4 0.4 {}
 T {y input fcs} 490 -710 0 0 0.4 0.4 {}
@@ -63,34 +63,36 @@ ladder at code 31 loads
 xa least, and 70 fF
 left 52 degrees there} 2150 -110 0 0 0.2 0.2 {}
 T {compressor} 3050 -710 0 0 0.4 0.4 {}
-T {pair n gives -gm/2 and pair p +gm/2, so only device ratios
-set the cancellation and the cube of v(z) remains. both pairs
-are referred to zlp, the mean of z, because an offset of v2
-would otherwise raise their conductance with its square} 3050 100 0 0 0.2 0.2 {}
-T {180 uA into z} 3250 -585 0 0 0.2 0.2 {}
-T {180 uA, half of both
+T {pair n gives -gm/2 and pair p, five units of pair n on a fifth of
+the swing, +gm/2, so only device ratios set the cancellation. pair n
+steers fully near 0.3 V while pair p stays linear to 0.8 V, so the net
+conductance rises towards gm/2 and never falls within the swing. a pair
+p on half the swing saturated with pair n, and the conductance peaked
+near 0.5 V. both pairs are referred to zlp, the mean of z, because an
+offset of v2 would otherwise raise their conductance with its square} 3050 100 0 0 0.2 0.2 {}
+T {210 uA into z} 3250 -585 0 0 0.2 0.2 {}
+T {210 uA, half of both
 tails, into ref} 3930 -585 0 0 0.2 0.2 {}
 T {100 kohm and 5 pF take
 the mean of z, corner
 near 300 kHz} 3170 -490 0 1 0.2 0.2 {}
-T {CD1 0.09 pF trims the divider,
-quadrature current of
-pair p 1 % of 1/R2} 3250 -300 0 0 0.2 0.2 {}
-T {RD1 50 kohm halves the swing
-for pair p, RD2 50 kohm is
-2 % of 1/R2 as a fixed load} 3400 -610 0 0 0.2 0.2 {}
+T {RD1 80 kohm over RD2 20 kohm, drawn
+as eight and two equal segments, gives
+pair p a fifth of the swing. 2 % of 1/R2
+as a fixed load, no trim cap needed} 3400 -610 0 0 0.2 0.2 {}
 T {5 pF} 3640 -560 0 0 0.2 0.2 {}
-T {0.23 V overdrive,
+T {35 uA each, 0.15 V
+over threshold,
 steers fully
-near 0.33 V} 3190 -110 0 0 0.2 0.2 {}
+near 0.3 V} 3190 -110 0 0 0.2 0.2 {}
 T {z side, current into
 z rises with v(z)} 3530 -290 0 0 0.2 0.2 {}
-T {two units of MN1,
-half the swing} 3800 -290 0 0 0.2 0.2 {}
+T {five units of MN1,
+a fifth of the swing} 3800 -290 0 0 0.2 0.2 {}
 T {ref side of pair p} 4060 -205 0 0 0.2 0.2 {}
-T {120 uA,
-six bias units} 3480 -25 0 0 0.2 0.2 {}
-T {240 uA, twice
+T {70 uA,
+3.5 bias units} 3480 -25 0 0 0.2 0.2 {}
+T {350 uA, five times
 the pair n tail} 3920 -25 0 0 0.2 0.2 {}
 N -120 -640 4100 -640 {lab=vdd}
 N -120 80 4100 80 {lab=vss}
@@ -220,7 +222,6 @@ N 3860 -590 3860 -640 {lab=vdd}
 N 3860 -530 3860 -500 {lab=ref}
 N 3240 -320 3240 -360 {lab=z}
 N 3240 -420 3240 -480 {lab=zlp}
-N 3600 -320 3600 -340 {lab=z}
 N 3460 -320 3460 -340 {lab=z}
 N 3460 -400 3460 -420 {lab=zh}
 N 3460 -400 3600 -400 {lab=zh}
@@ -267,17 +268,16 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2760 -180 0 1 {name=M14 model=sg13_hv_nmos spicep
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -380 0 0 {name=M15 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -380 0 1 {name=M16 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2250 -280 1 0 {name=CC model=cap_cmim spiceprefix=X w=10u l=10u m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3390 0 0 0 {name=MTN model=sg13_hv_nmos spiceprefix=X w=18u l=1u ng=12 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3830 0 0 0 {name=MTP model=sg13_hv_nmos spiceprefix=X w=36u l=1u ng=24 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -180 0 0 {name=MN1 model=sg13_hv_nmos spiceprefix=X w=36u l=1u ng=9 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3520 -180 0 1 {name=MN2 model=sg13_hv_nmos spiceprefix=X w=36u l=1u ng=9 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3740 -180 0 1 {name=MP1 model=sg13_hv_nmos spiceprefix=X w=72u l=1u ng=18 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3960 -180 0 0 {name=MP2 model=sg13_hv_nmos spiceprefix=X w=72u l=1u ng=18 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -560 0 0 {name=PC1 model=sg13_hv_pmos spiceprefix=X w=90u l=1u ng=18 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3160 -560 0 0 {name=PC2 model=sg13_hv_pmos spiceprefix=X w=90u l=1u ng=18 m=1}
-C {sg13g2_pr/rppd.sym} 3460 -370 2 0 {name=RD1 model=rppd spiceprefix=X w=0.5u l=96u m=1 b=0 body=vss value=49.5k}
-C {sg13g2_pr/rppd.sym} 3460 -450 2 0 {name=RD2 model=rppd spiceprefix=X w=0.5u l=96u m=1 b=0 body=vss value=49.5k}
-C {sg13g2_pr/cap_cmim.sym} 3600 -370 2 0 {name=CD1 model=cap_cmim spiceprefix=X w=7.8u l=7.8u m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3390 0 0 0 {name=MTN model=sg13_hv_nmos spiceprefix=X w=10.5u l=1u ng=7 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3830 0 0 0 {name=MTP model=sg13_hv_nmos spiceprefix=X w=52.5u l=1u ng=35 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -180 0 0 {name=MN1 model=sg13_hv_nmos spiceprefix=X w=27u l=1u ng=6 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3520 -180 0 1 {name=MN2 model=sg13_hv_nmos spiceprefix=X w=27u l=1u ng=6 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3740 -180 0 1 {name=MP1 model=sg13_hv_nmos spiceprefix=X w=135u l=1u ng=30 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3960 -180 0 0 {name=MP2 model=sg13_hv_nmos spiceprefix=X w=135u l=1u ng=30 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -560 0 0 {name=PC1 model=sg13_hv_pmos spiceprefix=X w=105u l=1u ng=21 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3160 -560 0 0 {name=PC2 model=sg13_hv_pmos spiceprefix=X w=105u l=1u ng=21 m=1}
+C {sg13g2_pr/rppd.sym} 3460 -370 2 0 {name=RD1 model=rppd spiceprefix=X w=0.5u l=155.2u m=1 b=0 body=vss value=80k}
+C {sg13g2_pr/rppd.sym} 3460 -450 2 0 {name=RD2 model=rppd spiceprefix=X w=0.5u l=38.8u m=1 b=0 body=vss value=20k}
 C {sg13g2_pr/rppd.sym} 3240 -390 2 1 {name=RLP model=rppd spiceprefix=X w=0.5u l=190u m=1 b=0 body=vss value=97.8k}
 C {sg13g2_pr/cap_cmim.sym} 3620 -510 2 0 {name=CLP model=cap_cmim spiceprefix=X w=58u l=58u m=1}
 C {lab_pin.sym} 140 -560 0 0 {name=l1 lab=vdd}
