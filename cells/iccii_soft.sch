@@ -70,18 +70,19 @@ conductance rises towards gm/2 and never falls within the swing. a pair
 p on half the swing saturated with pair n, and the conductance peaked
 near 0.5 V. both pairs are referred to zlp, the mean of z, because an
 offset of v2 would otherwise raise their conductance with its square} 3050 100 0 0 0.2 0.2 {}
-T {210 uA into z} 3250 -585 0 0 0.2 0.2 {}
-T {210 uA, half of both
+T {240 uA into z} 3250 -585 0 0 0.2 0.2 {}
+T {240 uA, half of both
 tails, into ref} 3930 -585 0 0 0.2 0.2 {}
-T {100 kohm and 5 pF take
-the mean of z, corner
-near 300 kHz} 3170 -490 0 1 0.2 0.2 {}
+T {200 kohm and 2.5 pF take
+the mean of z, corner near
+300 kHz. RLP loads z with
+1 % of 1/R2 at w0} 3170 -490 0 1 0.2 0.2 {}
 T {RD1 80 kohm over RD2 20 kohm, drawn
 as eight and two equal segments, gives
 pair p a fifth of the swing. 2 % of 1/R2
 as a fixed load, no trim cap needed} 3400 -610 0 0 0.2 0.2 {}
-T {5 pF} 3640 -560 0 0 0.2 0.2 {}
-T {35 uA each, 0.15 V
+T {2.5 pF} 3640 -560 0 0 0.2 0.2 {}
+T {40 uA each, 0.15 V
 over threshold,
 steers fully
 near 0.3 V} 3190 -110 0 0 0.2 0.2 {}
@@ -90,9 +91,9 @@ z rises with v(z)} 3530 -290 0 0 0.2 0.2 {}
 T {five units of MN1,
 a fifth of the swing} 3800 -290 0 0 0.2 0.2 {}
 T {ref side of pair p} 4060 -205 0 0 0.2 0.2 {}
-T {70 uA,
-3.5 bias units} 3480 -25 0 0 0.2 0.2 {}
-T {350 uA, five times
+T {80 uA,
+four bias units} 3480 -25 0 0 0.2 0.2 {}
+T {400 uA, five times
 the pair n tail} 3920 -25 0 0 0.2 0.2 {}
 N -120 -640 4100 -640 {lab=vdd}
 N -120 80 4100 80 {lab=vss}
@@ -268,18 +269,18 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2760 -180 0 1 {name=M14 model=sg13_hv_nmos spicep
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -380 0 0 {name=M15 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -380 0 1 {name=M16 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2250 -280 1 0 {name=CC model=cap_cmim spiceprefix=X w=10u l=10u m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3390 0 0 0 {name=MTN model=sg13_hv_nmos spiceprefix=X w=10.5u l=1u ng=7 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3830 0 0 0 {name=MTP model=sg13_hv_nmos spiceprefix=X w=52.5u l=1u ng=35 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -180 0 0 {name=MN1 model=sg13_hv_nmos spiceprefix=X w=27u l=1u ng=6 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3520 -180 0 1 {name=MN2 model=sg13_hv_nmos spiceprefix=X w=27u l=1u ng=6 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3740 -180 0 1 {name=MP1 model=sg13_hv_nmos spiceprefix=X w=135u l=1u ng=30 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3960 -180 0 0 {name=MP2 model=sg13_hv_nmos spiceprefix=X w=135u l=1u ng=30 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -560 0 0 {name=PC1 model=sg13_hv_pmos spiceprefix=X w=105u l=1u ng=21 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3160 -560 0 0 {name=PC2 model=sg13_hv_pmos spiceprefix=X w=105u l=1u ng=21 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3390 0 0 0 {name=MTN model=sg13_hv_nmos spiceprefix=X w=12u l=1u ng=8 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3830 0 0 0 {name=MTP model=sg13_hv_nmos spiceprefix=X w=60u l=1u ng=40 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -180 0 0 {name=MN1 model=sg13_hv_nmos spiceprefix=X w=30u l=1u ng=6 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3520 -180 0 1 {name=MN2 model=sg13_hv_nmos spiceprefix=X w=30u l=1u ng=6 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3740 -180 0 1 {name=MP1 model=sg13_hv_nmos spiceprefix=X w=150u l=1u ng=30 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3960 -180 0 0 {name=MP2 model=sg13_hv_nmos spiceprefix=X w=150u l=1u ng=30 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -560 0 0 {name=PC1 model=sg13_hv_pmos spiceprefix=X w=120u l=1u ng=24 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3160 -560 0 0 {name=PC2 model=sg13_hv_pmos spiceprefix=X w=120u l=1u ng=24 m=1}
 C {sg13g2_pr/rppd.sym} 3460 -370 2 0 {name=RD1 model=rppd spiceprefix=X w=0.5u l=155.2u m=1 b=0 body=vss value=80k}
 C {sg13g2_pr/rppd.sym} 3460 -450 2 0 {name=RD2 model=rppd spiceprefix=X w=0.5u l=38.8u m=1 b=0 body=vss value=20k}
-C {sg13g2_pr/rppd.sym} 3240 -390 2 1 {name=RLP model=rppd spiceprefix=X w=0.5u l=190u m=1 b=0 body=vss value=97.8k}
-C {sg13g2_pr/cap_cmim.sym} 3620 -510 2 0 {name=CLP model=cap_cmim spiceprefix=X w=58u l=58u m=1}
+C {sg13g2_pr/rppd.sym} 3240 -390 2 1 {name=RLP model=rppd spiceprefix=X w=0.5u l=388u m=1 b=0 body=vss value=200k}
+C {sg13g2_pr/cap_cmim.sym} 3620 -510 2 0 {name=CLP model=cap_cmim spiceprefix=X w=41u l=41u m=1}
 C {lab_pin.sym} 140 -560 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 300 -560 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 300 0 0 1 {name=l3 lab=vss}

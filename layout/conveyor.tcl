@@ -27,14 +27,14 @@ set devices {
   XM14  n 6   0.5 6   z    ref sno
 }
 set soft_devices {
-  XPC1  p 5   1   18  ref  ib  vdd
-  XPC2  p 5   1   18  z    ib  vdd
-  XMTN  n 1.5 1   12  sn   nr  vss
-  XMTP  n 1.5 1   24  sp   nr  vss
-  XMN1  n 4   1   9   ref  z   sn
-  XMN2  n 4   1   9   z    zlp sn
-  XMP1  n 4   1   18  z    zh  sp
-  XMP2  n 4   1   18  ref  zlp sp
+  XPC1  p 5   1   24  ref  ib  vdd
+  XPC2  p 5   1   24  z    ib  vdd
+  XMTN  n 1.5 1   8   sn   nr  vss
+  XMTP  n 1.5 1   40  sp   nr  vss
+  XMN1  n 5   1   6   ref  z   sn
+  XMN2  n 5   1   6   z    zlp sn
+  XMP1  n 5   1   30  z    zh  sp
+  XMP2  n 5   1   30  ref  zlp sp
 }
 
 # resistors (rppd, 0.5 um wide): length (um), segments, ends
@@ -45,14 +45,14 @@ set resistors {
   XRNX 30.5 2 snax snbx
 }
 set soft_resistors {
-  XRD1 96  4 z  zh
-  XRD2 96  4 zh zlp
-  XRLP 190 8 z  zlp
+  XRD1 155.2 8  z  zh
+  XRD2 38.8  2  zh zlp
+  XRLP 388   16 z  zlp
 }
 
 # mim caps: side (um), top plate, bottom plate
 set caps {XCC {8 x q}}
-set soft_caps {XCC {10 x q} XCD1 {7.8 z zh} XCLP {58 zlp ref}}
+set soft_caps {XCC {10 x q} XCLP {41 zlp ref}}
 
 set ports {vdd vss y x xs z ref ib}
 
@@ -399,12 +399,7 @@ proc conveyor {cell soft} {
 
   # resistors and the miller cap between the rows
   set y [resband 0 $res]
-  if {$soft} {
-    mim XCC [expr {$y + 7}]
-    mim XCD1 [expr {$y - 7}]
-  } else {
-    mim XCC $y
-  }
+  mim XCC $y
 
   # nmos: input pairs, output pair, bias mirrors, then the compressor
   band n [list [list 30 [abba XNX1 XNX2]] [list 68 [abba XM13 XM14]]]
@@ -413,7 +408,7 @@ proc conveyor {cell soft} {
   if {$soft} {
     band n [list [list 0 [abba XMN1 XMN2]] [list 32 [abba XMP1 XMP2]]]
     band n [list [list 0 [concat [rep XMTN] [rep XMTP]]]]
-    mim XCLP [expr {$top - 31}] {} -3.5
+    mim XCLP [expr {$top - 22.5}] {} -3.5
   }
 
   spines $pins
