@@ -65,10 +65,11 @@ left 52 degrees there} 2150 -110 0 0 0.2 0.2 {}
 T {compressor} 3050 -710 0 0 0.4 0.4 {}
 T {pair n gives -gm/2 and pair p, five units of pair n on a fifth of
 the swing, +gm/2, so only device ratios set the cancellation. pair n
-steers fully near 0.3 V while pair p stays linear to 0.8 V, so the net
-conductance rises towards gm/2 and never falls within the swing. a pair
-p on half the swing saturated with pair n, and the conductance peaked
-near 0.5 V. both pairs are referred to zlp, the mean of z, because an
+steers fully near 0.3 V while pair p, on 160 mV at an 800 mV swing, stays
+nearly linear, so the net conductance rises towards gm/2 and never falls
+within the swing. a pair p on half the swing saturated with pair n, and the
+conductance peaked near 0.5 V. the tails take what the 2.5 mA supply row
+leaves, 120 uA more than before. both pairs are referred to zlp, the mean of z, because an
 offset of v2 would otherwise raise their conductance with its square} 3050 100 0 0 0.2 0.2 {}
 T {240 uA into z} 3250 -585 0 0 0.2 0.2 {}
 T {240 uA, half of both
