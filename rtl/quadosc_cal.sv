@@ -8,13 +8,15 @@ module quadosc_cal (
     input  logic       cmp,
     output logic [4:0] code,
     output logic       done,
-    output logic       strobe
+    output logic       strobe,
+    output logic       dump
 );
 
   localparam int START_CYCLES = 16;
   localparam int TRIAL_CYCLES = 32;
   localparam int RESTORE_CYCLES = 8;
   localparam int DECIDE_FROM = 24;
+  localparam int DUMP_PHASE = 17;
   localparam int LAST_CYCLE = START_CYCLES + 5 * TRIAL_CYCLES - 1;
 
   // two-flop synchronisers
@@ -37,6 +39,12 @@ module quadosc_cal (
     logic [7:0] from_start;
     from_start = count - START_CYCLES;
     return count >= START_CYCLES && count <= LAST_CYCLE && from_start[4:0] >= DECIDE_FROM;
+  endfunction
+
+  function automatic logic in_dump(input logic [7:0] count);
+    logic [7:0] from_start;
+    from_start = count - START_CYCLES;
+    return count >= START_CYCLES && count <= LAST_CYCLE && from_start[4:0] == DUMP_PHASE;
   endfunction
 
   // search state
@@ -67,15 +75,21 @@ module quadosc_cal (
       hit    <= 1'b0;
       done   <= 1'b0;
       code   <= 5'd0;
+      dump   <= 1'b0;
     end else if (!ready) begin
       cycle  <= cycle_next;
       result <= 5'd0;
       hit    <= 1'b0;
       done   <= 1'b0;
       code   <= 5'd0;
+      dump   <= 1'b0;
     end else if (!done) begin
       cycle <= cycle_next;
       code  <= code_next;
+
+      // the hold forgets the restore phase's swing six cycles before the first
+      // decision, which is the time it needs to recharge to within about 2 mV
+      dump  <= in_dump(cycle_next);
 
       if (deciding) hit <= decided;
 

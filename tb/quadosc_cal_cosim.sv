@@ -3,7 +3,7 @@
 // one input and one output vector, as d_cosim maps them
 module quadosc_cal_cosim (
     input  logic [4:0] pins_in,
-    output logic [6:0] pins_out
+    output logic [7:0] pins_out
 );
 
   quadosc_cal cal (
@@ -12,9 +12,10 @@ module quadosc_cal_cosim (
       .en    (pins_in[2]),
       .bgood (pins_in[1]),
       .cmp   (pins_in[0]),
-      .code  (pins_out[6:2]),
-      .done  (pins_out[1]),
-      .strobe(pins_out[0])
+      .code  (pins_out[7:3]),
+      .done  (pins_out[2]),
+      .strobe(pins_out[1]),
+      .dump  (pins_out[0])
   );
 
 endmodule

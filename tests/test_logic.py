@@ -35,6 +35,11 @@ def test_strobe_only_in_deciding_cycles(tmp_path):
     assert figure(text, "strobe misplaced") == 0, text
 
 
+def test_dump_once_a_trial_before_its_decisions(tmp_path):
+    text = run_bench(tmp_path)
+    assert figure(text, "dump misplaced") == 0, text
+
+
 def vector_width(source, name):
     found = re.search(rf"(input|output)\s+logic\s+\[(\d+):0\]\s+{name}\b", source)
     assert found, f"{name} missing"
