@@ -26,6 +26,8 @@ vvref vref_src 0 0.2
 rvref vref_src vref 1k
 vclk clk_src 0 pulse(0 {vdd} 0.25u 5n 5n 495n 1u)
 rclk clk_src clk 100
+vdump dump_src 0 0
+rdump dump_src dump 1k
 
 * code 15
 vhigh code_high 0 {vdd}
@@ -55,7 +57,7 @@ rv1 v1_src v1 {rsrc}
 cl1 v1 0 0.1p
 cl2 v2 0 0.1p
 
-xpeak vdd 0 v2 xa mid ibias pk rep peakdet
+xpeak vdd 0 v2 ibias dump pk rep peakdet
 xcomp vdd 0 pk rep vref clk out strongarm
 cout out 0 10f
 

@@ -26,7 +26,7 @@ rib ib_src ibias 10meg
 vvref vref_src 0 0.2
 rvref vref_src vref 1k
 
-xq vdd 0 vddd en strobe ibias vref v1 v2 code0 code1 code2 code3 code4 cmp bgood quadosc
+xq vdd 0 vddd en strobe dump ibias vref v1 v2 code0 code1 code2 code3 code4 cmp bgood quadosc
 
 * front end buffer gates
 cl1 v1 0 0.1p
@@ -35,9 +35,9 @@ cl2 v2 0 0.1p
 * calibration logic, as in the cal bench
 ain [clk rst_n en bgood cmp] [dclk drst den dbgood dcmp] inbridge
 .model inbridge adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p fall_delay=50p
-alogic [dclk drst den dbgood dcmp] [dc4 dc3 dc2 dc1 dc0 ddone dstrobe] cal
+alogic [dclk drst den dbgood dcmp] [dc4 dc3 dc2 dc1 dc0 ddone dstrobe ddump] cal
 .model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/quadosc_cal.vvp"] queue_size=1024
-aout [dc0 dc1 dc2 dc3 dc4 ddone dstrobe] [lc0 lc1 lc2 lc3 lc4 done lstrobe] outbridge
+aout [dc0 dc1 dc2 dc3 dc4 ddone dstrobe ddump] [lc0 lc1 lc2 lc3 lc4 done lstrobe ldump] outbridge
 .model outbridge dac_bridge out_low=0 out_high={vddd} t_rise=150p t_fall=150p
 rc0 lc0 code0 500
 rc1 lc1 code1 500
@@ -45,6 +45,7 @@ rc2 lc2 code2 500
 rc3 lc3 code3 500
 rc4 lc4 code4 500
 rstrobe lstrobe strobe 100
+rdump ldump dump 100
 ccmp cmp 0 5f
 cbg bgood 0 5f
 cdone done 0 5f
