@@ -17,11 +17,17 @@ T {follower on v2, small
 to keep the v2 load
 near 10 fF} 460 -290 0 0 0.2 0.2 {}
 T {hold droop, 0.2 uA} 640 90 0 0 0.2 0.2 {}
+T {200 kOhm into 1.5 pF and the
+comparator's 1.9 pF: pk is the
+mean of the hold's sawtooth, so
+a strobe reads the same level
+anywhere in the cycle} 780 -285 0 0 0.2 0.2 {}
 T {dump switch} 360 20 0 0 0.2 0.2 {}
 T {10 uA dump sink,
 a copy of M0} 360 110 0 0 0.2 0.2 {}
-T {6.9 pF gives a 7 us
-droop at 200 mV} 720 -30 0 0 0.2 0.2 {}
+T {3.5 pF, with C5 and the
+comparator 6.9 pF in all:
+a 7 us droop at 200 mV} 720 -30 0 0 0.2 0.2 {}
 T {500 kOhm: the v2 load
 costs 0.4 % of gain} 980 -490 0 0 0.2 0.2 {}
 T {2 pF, 1 us a section,
@@ -31,8 +37,8 @@ T {0.4 uA, 0.6 of the crest
 current of M1 at 200 mV, where
 the reading's drift with
 temperature cancels} 1440 90 0 0 0.2 0.2 {}
-T {1.5 pF absorbs the
-sampling switch kick} 1520 50 0 0 0.2 0.2 {}
+T {1.5 pF absorbs the sampling
+switch kick, as C5 does on pk} 1520 50 0 0 0.2 0.2 {}
 T {diode for the 10 uA
 input, 0.5 uA a finger} 110 200 0 0 0.2 0.2 {}
 T {half wave: M1 holds the upper crest of v2 on pk, M3 follows the mean of v2,
@@ -55,16 +61,22 @@ N 1200 -300 1200 -270 {lab=v2lp}
 N 1280 -300 1280 -270 {lab=v2lp}
 N 1360 -300 1360 -200 {lab=v2lp}
 N 1360 -200 1380 -200 {lab=v2lp}
-N 420 -170 420 -120 {lab=pk}
-N 420 -120 520 -120 {lab=pk}
-N 520 -120 620 -120 {lab=pk}
-N 620 -120 700 -120 {lab=pk}
-N 700 -120 780 -120 {lab=pk}
-N 780 -120 1720 -120 {lab=pk}
-N 520 -120 520 -30 {lab=pk}
-N 620 -120 620 30 {lab=pk}
-N 700 -120 700 -90 {lab=pk}
+N 420 -170 420 -120 {lab=hold}
+N 420 -120 520 -120 {lab=hold}
+N 520 -120 620 -120 {lab=hold}
+N 620 -120 700 -120 {lab=hold}
+N 700 -120 720 -120 {lab=hold}
+N 720 -120 720 -200 {lab=hold}
+N 720 -200 760 -200 {lab=hold}
+N 520 -120 520 -30 {lab=hold}
+N 620 -120 620 30 {lab=hold}
+N 700 -120 700 -90 {lab=hold}
+N 760 -140 760 -120 {lab=pk}
+N 760 -120 780 -120 {lab=pk}
+N 780 -120 840 -120 {lab=pk}
+N 840 -120 1720 -120 {lab=pk}
 N 780 -120 780 -90 {lab=pk}
+N 840 -120 840 -90 {lab=pk}
 N 520 30 520 60 {lab=dn}
 N 60 -80 460 -80 {lab=dump}
 N 460 -80 460 0 {lab=dump}
@@ -139,10 +151,18 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 700 -60 0 0 {name=C1
 model=cap_cmim
-w=68u
-l=68u
+w=48.5u
+l=48.5u
 m=1
 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 760 -170 0 0 {name=R3 model=rppd spiceprefix=X w=0.5u l=389u b=0 body=vss m=1}
+C {sg13g2_pr/cap_cmim.sym} 840 -60 0 0 {name=C5
+model=cap_cmim
+w=32u
+l=32u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 840 -30 1 1 {name=l21 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 60 0 0 {name=M4
 l=10u
 w=1u

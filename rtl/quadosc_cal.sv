@@ -16,7 +16,7 @@ module quadosc_cal (
   localparam int TRIAL_CYCLES = 32;
   localparam int RESTORE_CYCLES = 8;
   localparam int DECIDE_FROM = 24;
-  localparam int DUMP_PHASE = 17;
+  localparam int DUMP_PHASE = 15;
   localparam int LAST_CYCLE = START_CYCLES + 5 * TRIAL_CYCLES - 1;
 
   // two-flop synchronisers
@@ -87,7 +87,7 @@ module quadosc_cal (
       cycle <= cycle_next;
       code  <= code_next;
 
-      // the hold forgets the restore phase's swing six cycles before the first
+      // the hold forgets the restore phase's swing eight cycles before the first
       // decision, which is the time it needs to recharge to within about 2 mV
       dump  <= in_dump(cycle_next);
 

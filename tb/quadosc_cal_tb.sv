@@ -37,9 +37,9 @@ module quadosc_cal_tb;
   always @(posedge strobe) cmp <= #50 held;
   always @(negedge clk) if (!strobed) cmp <= 1'bx;
 
-  // dump is a registered output, high for the seventh cycle before the deciding window
+  // dump is a registered output, high for the ninth cycle before the deciding window
   function automatic logic dump_cycle(input int count);
-    return count >= 16 && count < 176 && (count - 16) % 32 == 17;
+    return count >= 16 && count < 176 && (count - 16) % 32 == 15;
   endfunction
 
   always @(posedge clk) begin
