@@ -42,7 +42,11 @@ rib ib_src ibias 10meg
 vvref vref_src 0 0.2
 rvref vref_src vref 1k
 
-xq vdd 0 vddd en clk ibias vref v1 v2 code0 code1 code2 code3 code4 cmp bgood quadosc
+* detector dump held low
+vdmp dump_src 0 0
+rdmp dump_src dump 100
+
+xq vdd 0 vddd en clk dump ibias vref v1 v2 code0 code1 code2 code3 code4 cmp bgood quadosc
 
 * front end buffer gates and logic inputs
 cl1 v1 0 0.1p
@@ -62,6 +66,11 @@ vhold1 hold1 xq.mid dc 0 pwl(0 0 1 0)
 lhold1 v1 hold1 1k
 vhold2 hold2 xq.mid dc 0 pwl(0 0 1 0)
 lhold2 v2 hold2 1k
+
+* without a start near mid, gmin stepping fails on some seeds at slow and source
+* stepping ends in a state with mid far outside the supply
+.nodeset v(xq.mid)={vdd/2} v(v1)={vdd/2} v(v2)={vdd/2} v(xq.xa)={vdd/2}
++ v(xq.xosc.xb)={vdd/2} v(xq.xosc.xc)={vdd/2}
 
 .control
 save v(v1) v(v2) v(xq.mid) v(xq.xa) v(xq.pk) v(xq.rep) i(vsup) i(lhold1) i(lhold2)

@@ -32,7 +32,7 @@ vinjb xb_s xb dc 0 ac 0
 vinjc xc_s xc dc 0 ac 0
 
 xnet vdd 0 mid tap v1 v2 xa xb xc run runb d0 d1 d2 d3 d4 oscillator_network
-xpk vdd 0 v2 xa mid ibias pk rep peakdet
+xpk vdd 0 v2 ibias 0 pk rep peakdet
 
 * front end buffer gates
 cload1 v1 0 0.1p

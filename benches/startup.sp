@@ -33,7 +33,11 @@ rib ib_src ibias 10meg
 vvref vref_src 0 0.2
 rvref vref_src vref 1k
 
-xq vdd 0 vddd en clk ibias vref v1 v2 code0 code1 code2 code3 code4 cmp bgood quadosc
+* detector dump held low
+vdmp dump_src 0 0
+rdmp dump_src dump 100
+
+xq vdd 0 vddd en clk dump ibias vref v1 v2 code0 code1 code2 code3 code4 cmp bgood quadosc
 
 * front end buffer gates and logic inputs
 cl1 v1 0 0.1p

@@ -603,3 +603,130 @@ with the former ladder subcircuit ran to its decision and read −6.51 mV, and c
 comparator only from 2 us before the ramp left the stop where it was. As the comparator-edge
 stops are not understood (see "Solver stops at comparator edges"), the drivers were taken back
 in revision 13030a3, and the ladder is again the one of revision 3619a18.
+
+Compressor conductance that fell past 0.5 V
+-------------------------------------------
+
+The second pair of the compressor was twice the first and saw half the swing, so it saturated
+with the first one and the net current levelled off. Its describing-function conductance peaked
+near 0.5 V and fell beyond (21.6 % of 1/R2 at 460 mV and 17.2 % at 800 mV at slow, schematic),
+which let a second, large limit cycle live at codes below the threshold. The second pair is now
+five units of the first on a fifth of the swing, from an 80/20 kOhm divider of equal rppd
+segments. It sees 160 mV at an 800 mV swing and stays nearly linear while the first pair steers
+fully near 0.3 V, so the conductance rises towards the first pair's gm/2 and does not fall
+anywhere from 50 to 800 mV at tt, slow and fast, on the schematic and on the extracted core
+(``compressor`` bench). A four-to-one version at 80/320 uA still fell from 600 to 800 mV at
+slow. The tails are 80 and 400 uA, which is what the supply current row leaves (2.48 mA at tt
+in the ``startup`` bench). The divider's trim capacitor was dropped, as the quadrature current
+stays within ±0.5 % of 1/R2 without it. The mean filter of z is now 200 kOhm and 2.5 pF, which
+halves its fixed load on v2.
+
+Threshold tuned on the schematic
+--------------------------------
+
+The drawn conveyors put the threshold about 4.3 codes higher than their schematics (20.8
+against 16.5 at tt, both with 0.3 pF beside R3). Cl3 chosen from schematic runs therefore made
+the extracted core run away to 910 mV at code 0 at tt. Cl3 stays at 1.2 pF, chosen on the
+extracted core, and moves the threshold by about 0.6 codes for each 0.1 pF at every corner.
+
+Code-0 swing at fast
+--------------------
+
+With the new compressor the code-0 swing is 505 mV at fast on the extracted core (``startup``
+and ``mc``), against the 460 mV of the architecture. The ``compressor`` bench reads 21 % of 1/R2
+at 460 mV there, but the conveyors give back about 5 to 7 % of excess gain at that swing, as the
+threshold and the code-0 swing at each corner show. About 1.45 pF beside R3 would bring fast to
+460 mV, but would lower the threshold at slow to about 11.4 and take the code that the slow
+seeds reach towards the bottom of the range. The compressor's small-swing conductance varies by
+two between slow and fast (7.0 and 3.5 % of 1/R2 at 200 mV, extracted), because its overdrive
+follows the constant-gm bias and the temperature, and this is now the main spread of th − kref.
+Open.
+
+Large low-frequency state at slow
+---------------------------------
+
+With the new compressor, 8 of 20 mismatch seeds at slow on the extracted core still ran at
+code 0 with 471 to 588 mV at 2.5 to 3.0 MHz, with the mean of v2 94 to 236 mV below ``mid``. A
+DC sweep of one ``iccii`` at slow (a design deck, schematic) shows the cause in the input
+stages, not in the compressor. At rest only 0.36 V is left across the PMOS tail of each input
+stage (vdd less its source node), and 0.14 V once the pair's gate is 0.4 V above ``mid``. The
+NMOS tails fall from 0.45 to 0.22 V at 0.4 V below ``mid``. As xa is −v2, one stage's PMOS
+half and the other's NMOS half lose current together, and the Y→X gain, a ratio of the two
+stages' transconductances, reads 1.18 at −0.6 V and 0.79 at +0.6 V (1.04 and 0.94 at ∓0.42 V).
+This even-order term rectifies the swing and moves v2's mean, and below ``mid`` the gain rises,
+which adds excess gain faster than the compressor removes it. The same headroom sets the
+``conveyor_gain_yx_swing`` misses at slow. A fix needs more headroom in the input stages (the
+PMOS input devices in wells on their own sources, wider tails at a lower saturation voltage, or
+a level shift of the pairs), which changes both drawn conveyors. Open.
+
+Threshold read from the loop admittance
+---------------------------------------
+
+The ``mc`` bench read the threshold from the envelope growth after a code step. The step kicked
+v2 past the 20 mV window of the fit, so 6 of 20 seeds at slow and the fast corner gave no value,
+and the chord through codes 8 and 24 put the threshold 0.2 codes high at tt. The bench now reads
+the small-signal admittance that the loop presents at v2 with an AC test current, at codes 0, 4,
+8 up to 28 and 31. At the rising zero of the susceptance the conductance is that of the
+linearised loop, and the code where it crosses zero is the threshold, where the pole pair lies
+on the jω axis. No transient is needed for it. On the circuit before the new compressor the
+threshold read 12.99 at tt against 13.20 from the growth fit, and within 0.13 codes of the fit
+on four mismatch seeds at tt that the fit could read. Far below the threshold a code can show no
+resonance between 2 and 8 MHz, since the poles then lie deep in the right half-plane; such a
+code is left out, as only the codes around the crossing are needed.
+
+The operating point of the whole circuit with v1 and v2 free failed gmin and source stepping,
+and ngspice's transient fallback landed on a dead state. The bench therefore holds v1 and v2 on
+``mid`` through 1 kH from sources that it sets, by a Newton step on the hold currents, to
+voltages at which the holds carry no current. What remains is below 0.15 mV, and at the code
+the run decays at, the operating point matches the state that the transient rests in within
+0.1 mV. Above 2 MHz each hold adds less than 1e-7 S. The holds are opened for the transient,
+which keeps its start from the supply ramp.
+
+Detector on v2 alone
+--------------------
+
+The full-wave detector charged one hold node from followers on v2 and on xa, so it held the
+larger crest of the two against a replica from ``mid``, and the DC offsets of v2 and xa read
+one-sided and high. It now follows the upper crest of v2 onto its hold and compares it with a
+replica follower whose gate sits on the mean of v2, taken through two 500 kOhm and 2 pF
+sections, so the reading V(pk) − V(rep) does not depend on v2's DC. xa and ``mid`` no longer
+reach the detector. The ``peakdet`` bench moves v2 by ±100 mV from ``mid`` and reads the
+threshold within 2 mV of the centred one. The detector loads v2 with 59 fF and 0.40 % of 1/R2 at
+3.98 MHz, about half a code.
+
+Four things were met on the way:
+
+- With the replica at 1 uA the reading at a 200 mV swing moved by 8.4 mV between slow and fast,
+  because the follower's crest current grows as the crest narrows, roughly as the square root of
+  the thermal voltage. At about 0.6 of the crest current (0.4 uA) the two terms cancel and the
+  spread fell to 2.3 mV. The comparator's vref trim was rescaled from 0.82 to 0.64 of vref.
+- The half-wave hold sags 7 mV between crests, so the threshold moved with the strobe's phase
+  (+2.25, −2.69 and −0.62 mV at three clock delays). ``pk`` is now the hold averaged through
+  200 kOhm and 1.5 pF, which read +1.25, +0.31 and +0.38 mV.
+- That averaging hangs C5 and the comparator's sampling capacitors on the hold, so the hold
+  capacitor was cut from 6.9 to 3.5 pF to keep the droop.
+- The rising amplitude of the ``peakdet`` and ``peakreal`` benches reads about 2 mV above a
+  settled swing, from the hold's lag on the 1 mV/us ramp. The trim was set on the settled swing
+  of the ``cal`` run at slow.
+
+Decision after a falling swing
+------------------------------
+
+The hold fell at a fixed 0.2 uA and any of the 8 decisions kept the bit, so a trial whose swing
+died still read the swing of the restore phase at code 0. The logic now raises ``dump`` for the
+cycle at phase 15 of each trial, 8 cycles before the first strobe, and a switch with a 10 uA
+mirror leg pulls the hold down, which then recharges to the present crest. A 900 mV swing
+dropped to 150 mV read 460 mV 8 us later without the dump and 92.6 mV with it. The 10 uA leaves
+the hold 110 to 220 mV low, and the follower recovers from below with about 1.4 us in
+subthreshold, so a dump 2 us before the first strobe left that decision 24 mV low; after a dump
+at a steady 200 mV the reading is within 2.4 mV after 7 us and 0.7 mV after 9 us. With the dump
+taken out of the logic bench's detector model, every reference code ends at code 31, as in the
+failing calibration at the crossing.
+
+Code-step kick and the ladder drivers
+-------------------------------------
+
+With the threshold read from the loop admittance, no figure depends on the kick of a code step
+any longer: the calibration decides on swings of 100 mV and more, 16 cycles after the step. The
+ladder's gate drivers (see "Kick of the code step") are therefore not brought back, and the
+comparator-edge solver stop that they moved into the ``peakreal`` run stays out of the design.

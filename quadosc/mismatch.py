@@ -17,6 +17,12 @@ DECAY_WINDOW = 1e-6
 # the operating point must be the state that the decayed oscillator rests in
 STATE_TOLERANCE = 5e-3
 RESTING = 20e-3
+# the detector's reading pk - rep against the swing, without mismatch at slow: it reads
+# 243.8 mV at a 296.9 mV code-0 swing and rises 0.655 mV a mV (mc runs of revision 6310cd2
+# with the deck's nodeset, at slow, nominal and five seeds)
+DETECTOR_SWING = 296.9e-3
+DETECTOR_READING = 243.8e-3
+DETECTOR_SLOPE = 0.655
 
 TIMES = ["t_enable", "t_settle", "t_step", "t_stop"]
 OP_COLUMNS = ["code", "mid", "dv1", "dv2", "dxa", "idd", "hold1", "hold2"]
@@ -84,6 +90,13 @@ def resonance_at(state, code):
 
 def decay_code(threshold):
     return int(min(growth.TOP_CODE, max(0, math.ceil(threshold + DECAY_STEP))))
+
+
+def detector_amplitude(reading):
+    """Swing that the detector's reading stands for, on its transfer without mismatch."""
+    if not np.isfinite(reading):
+        raise measure.MeasureError(f"detector reading {reading} is not finite")
+    return DETECTOR_SWING + (reading - DETECTOR_READING) / DETECTOR_SLOPE
 
 
 def crest_amplitude(time, value):
@@ -165,7 +178,7 @@ def mismatch(folder):
         figures["amp_code0_mv"] = 1e3 * swing
         figures["f_code0_mhz"] = measure.frequency(t_set, v2_set) / 1e6
         _, held = measure.window(time, wave["held"], t["t_settle"], t["t_step"])
-        figures["det_err_mv"] = 1e3 * (held.mean() - swing)
+        figures["det_err_mv"] = 1e3 * (detector_amplitude(held.mean()) - swing)
         shifts = [measure.window(time, wave[name], t["t_settle"], t["t_step"])[1].mean() - state[name][0]
                   for name in ("mid", "dv1", "dv2", "dxa")]
         figures["op_code0_shift_mv"] = 1e3 * measure.worst_magnitude(shifts)

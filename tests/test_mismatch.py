@@ -56,7 +56,8 @@ def write_run(folder, swing=0.3, rate=3e5, frequency=3.8e6, detector=-12e-3, dec
     dv1 = REST["dv1"] + amplitude * np.cos(phase)
     dxa = REST["dxa"] - amplitude * np.sin(phase)
     mid = MID + 0 * time
-    held = np.where(time > TIMES["t_settle"] - 2e-6, swing + detector, 0.0)
+    reading = mismatch.DETECTOR_READING + mismatch.DETECTOR_SLOPE * (swing + detector - mismatch.DETECTOR_SWING)
+    held = np.where(time > TIMES["t_settle"] - 2e-6, reading, 0.0)
     idd = 2.36e-3 + 0 * time
     columns = [time, dv1, time, dv2, time, dxa, time, mid, time, held, time, idd]
     np.savetxt(folder / "mc_wave.txt", np.column_stack(columns))
@@ -186,6 +187,16 @@ def test_detector_reading_high(tmp_path):
     write_all(tmp_path, detector=25e-3)
     figures, _ = mismatch.mismatch(tmp_path)
     assert figures["det_err_mv"] == pytest.approx(25, abs=1)
+
+
+@pytest.mark.parametrize("reading, swing", [(0.2438, 0.2969), (0.2438 + 0.0655, 0.3969), (0.2438 - 0.0655, 0.1969)])
+def test_detector_amplitude_from_its_reading(reading, swing):
+    assert mismatch.detector_amplitude(reading) == pytest.approx(swing, abs=1e-3)
+
+
+def test_detector_reading_not_finite_fails():
+    with pytest.raises(measure.MeasureError):
+        mismatch.detector_amplitude(float("nan"))
 
 
 def test_code0_frequency_above_the_calibrated_one(tmp_path):
