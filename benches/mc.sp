@@ -73,6 +73,9 @@ lhold2 v2 hold2 1k
 + v(xq.xosc.xb)={vdd/2} v(xq.xosc.xc)={vdd/2}
 
 .control
+* an operating point that gmin and source stepping miss falls back on a transient, which
+* ran past 16 min on seeds at slow with ngspice's 10 us; 1 us bounds it
+optran 1 1 1 50n 1u 0
 save v(v1) v(v2) v(xq.mid) v(xq.xa) v(xq.pk) v(xq.rep) i(vsup) i(lhold1) i(lhold2)
 
 * hold currents against the hold voltages at code 0, and the voltages with none

@@ -8,7 +8,8 @@ the plan and the specification added cases 16 to 18, and case 19 came from the f
 calibration on transistors, which changed the lead network of the plan. Each row below states
 the failing case, its severity, the fix taken and the run or test that covers it. Cases 20 to
 31 come from the review of the first circuit on transistors, held after it first calibrated at
-typical. A cover named
+typical, and cases 34 to 39 from the review of the drawn core, held after every locked row was
+met at tt, slow and fast without mismatch. A cover named
 as pending is not built or not met yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -218,3 +219,33 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
      - serious
      - The benches of the oscillator simulate the extraction with the fingers of each transistor merged into one device and every capacitor kept. This models the devices as the schematics do, and reads 0.6 degrees more follower lag than the finger-by-finger netlist (design notes, "Extraction finger by finger").
      - ``tests/test_merge_fingers.py``; the ``cal`` runs of CI and their CPU times in the README
+   * - 34
+     - The full-wave detector held the larger crest of v2 and xa against a replica from ``mid``, so the DC offsets of v2 and xa read one-sided and high. A seed with v2 106 mV below ``mid`` and xa 100 mV above it held a true 125 mV swing as high as a clean 215 mV sine, and two of six seeds calibrated at slow ended at 155 and 179.6 mV.
+     - serious
+     - The detector follows v2's upper crest alone and compares it with a replica whose gate sits on the mean of v2, so its reading does not depend on the DC of v2, and xa no longer reaches it. The threshold moves by at most 2 mV with v2 100 mV above or below ``mid``. Over the mismatch seeds the follower pair's own offset remains (see ``detector_error_seeds``).
+     - own rows ``peakdet_threshold``, ``peakdet_offset_shift``, ``peakreal_threshold``, ``detector_error_seeds``; own ``cal_seeds`` rows over four seeds at slow
+   * - 35
+     - The hold fell at a fixed 0.2 uA and the bit was kept on any of 8 high decisions, so a trial whose swing died still read the restore phase's swing at code 0, and a calibration at the crossing ff, 85 C, 3.0 V with bcs passives ended at code 31 with the oscillator stopped. The benches fed ``ibias`` 12 to 12.9 uA through a resistor returned to vdd.
+     - serious
+     - The logic raises ``dump`` 8 cycles before each deciding window, and the detector's hold is pulled down then and recharges to the trial code's crest. Every bench feeds ``ibias`` 10 uA with its 10 MOhm source impedance returned at the pin's 1 V level.
+     - ``tests/test_logic.py`` (dump placement, and every reference code); ``cal`` at every corner and over four seeds at slow; ``cal`` at the crossings (``make crossings``)
+   * - 36
+     - The compressor's conductance peaked near 0.5 V and fell beyond, so 7 of 20 seeds at slow ran to 485 to 645 mV at code 0 and a large limit cycle lived beside the small one at codes above the threshold.
+     - serious
+     - The compressor's second pair is five units of the first on a fifth of the swing, so its conductance rises to 0.8 V at every corner. The code-0 swing is 505 mV at fast, and some seeds at slow still reach a large, low-frequency state, whose cause was found in the input stages' tail headroom (design notes, "Large low-frequency state at slow"). Both stay open.
+     - own rows ``compressor_monotonic``, ``code0_swing``, ``code0_swing_seeds``, ``code0_frequency``, ``decay_from_code0``, ``decay_from_code0_seeds``
+   * - 37
+     - The threshold had been lowered so that fast did not run away, and the code the search reached at slow sat near the bottom of the range (code 3 without mismatch, one seed one code from the end).
+     - serious
+     - With the new compressor the threshold reads 14.9, 12.5 and 15.9 at tt, slow and fast without mismatch, and the calibration ends at codes 9, 5 and 12. Seeds below the nominal threshold at slow still reach codes near the bottom of the range.
+     - own rows ``threshold_code``, ``threshold_code_seeds``, ``calibrated_margin``, ``cal_seeds_code_margin``
+   * - 38
+     - ``mc`` read the threshold from the envelope growth after a code step, which kicked v2 past the fit's window, so 6 of 20 seeds at slow and the fast corner gave no value.
+     - serious
+     - The threshold is read from the conductance of the linearised loop at v2, at the rising zero of its susceptance, at nine codes, with no code step (design notes, "Threshold read from the loop admittance"). It read 12.99 at tt against 13.20 from the growth fit on the same circuit.
+     - locked ``mismatch_margin``; own rows ``threshold_code``, ``threshold_code_seeds``; ``tests/test_mismatch.py``
+   * - 39
+     - ngspice stopped now and then with "timestep too small" at comparator edges, from Newton overshoot in the kit's PSP without voltage limiting and retries that start from the failed iterate.
+     - serious
+     - ``trtol=1`` in the configuration's solver options. The ladder's gate drivers are not brought back, because no figure depends on the code step's kick any longer.
+     - own ``peakdet_threshold`` at every corner; every bench of the CI run

@@ -25,6 +25,8 @@ DETECTOR_READING = 243.8e-3
 DETECTOR_SLOPE = 0.655
 
 TIMES = ["t_enable", "t_settle", "t_step", "t_stop"]
+LOOP_FIGURES = {"th_code", "margin_lsb", "f_th_mhz", "cal_code", "cal_margin_lsb", "f_cal_mhz", "f_code0_err_pct",
+                "amp_decay_mv"}
 OP_COLUMNS = ["code", "mid", "dv1", "dv2", "dxa", "idd", "hold1", "hold2"]
 
 
@@ -142,7 +144,11 @@ def loop(folder):
     state["read"] = np.array(read)
     state["f_res"] = np.array(resonances)
     state["g"] = np.array(conductances)
-    state["th"] = crossing_code(state["read"], state["g"])
+    try:
+        state["th"] = crossing_code(state["read"], state["g"])
+    except measure.MeasureError as error:
+        state["th"] = None
+        notes.append(f"threshold: {error}")
     state["notes"] = notes
     return state
 
@@ -152,10 +158,13 @@ def mismatch(folder):
     state = loop(folder)
     codes, read, conductance = state["code"], state["read"], state["g"]
     reasons = list(state["notes"])
-    figures = {"th_code": state["th"], "margin_lsb": growth.margin_lsb(state["th"])}
-    for code, value in zip(read, conductance):
-        figures[f"g_code{int(code)}_pct"] = 100 * R2 * value
-    figures["f_th_mhz"] = resonance_at(state, state["th"]) / 1e6
+    figures = {}
+    if state["th"] is not None:
+        figures["th_code"] = state["th"]
+        figures["margin_lsb"] = growth.margin_lsb(state["th"])
+        for code, value in zip(read, conductance):
+            figures[f"g_code{int(code)}_pct"] = 100 * R2 * value
+        figures["f_th_mhz"] = resonance_at(state, state["th"]) / 1e6
     figures["idd_op_ma"] = 1e3 * state["idd"][0]
     figures["hold_max_uv"] = 1e6 * max(np.abs(state["hold1"]).max(), np.abs(state["hold2"]).max())
 
@@ -186,7 +195,7 @@ def mismatch(folder):
         reasons.append(f"code-0 window: {error}")
 
     # the code the calibration would reach, and the frequency there
-    if "amp_code0_mv" in figures:
+    if "amp_code0_mv" in figures and state["th"] is not None:
         try:
             cal = growth.calibrated_code(state["th"], figures["amp_code0_mv"] / 1e3)
             figures["cal_code"] = cal
@@ -199,8 +208,11 @@ def mismatch(folder):
 
     # decay from the code-0 state
     stepped = int(deck["decay_code"])
-    expected = decay_code(state["th"])
     figures["decay_code"] = stepped
+    if state["th"] is None:
+        reasons.append("no threshold, so the decay is not read")
+        return figures, reasons
+    expected = decay_code(state["th"])
     if abs(stepped - expected) > 1:
         reasons.append(f"the run stepped to code {stepped}, not to {expected}, three above the threshold")
     else:
@@ -216,8 +228,11 @@ def mismatch(folder):
                 errors.append(np.interp(stepped, codes, state[name]) - rest.mean())
             figures["op_state_err_mv"] = 1e3 * measure.worst_magnitude(errors)
             if abs(figures["op_state_err_mv"]) > 1e3 * STATE_TOLERANCE:
-                raise measure.MeasureError(f"the operating point is {figures['op_state_err_mv']:.3g} mV from "
-                                           f"the state the run rests in at code {stepped}")
+                reasons.append(f"the operating point is {figures['op_state_err_mv']:.3g} mV from the state "
+                               f"the run rests in at code {stepped}, so no figure of the loop stands")
+                for name in list(figures):
+                    if name in LOOP_FIGURES or name.startswith("g_code"):
+                        del figures[name]
     return figures, reasons
 
 

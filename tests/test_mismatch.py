@@ -168,11 +168,15 @@ def test_code_without_a_resonance_is_left_out(tmp_path):
     assert any("code 0" in reason for reason in reasons)
 
 
-def test_fewer_than_two_codes_with_a_resonance_fail(tmp_path):
+def test_fewer_than_two_codes_with_a_resonance_leave_no_threshold(tmp_path):
     write_loop(tmp_path, threshold=13.0, unread=tuple(CODES[1:]))
     write_run(tmp_path, decay_code=16)
-    with pytest.raises(measure.MeasureError):
-        mismatch.mismatch(tmp_path)
+    figures, reasons = mismatch.mismatch(tmp_path)
+    for name in ("th_code", "margin_lsb", "cal_margin_lsb", "amp_decay_mv"):
+        assert name not in figures
+    assert figures["starts"] == 1
+    assert figures["amp_code0_mv"] == pytest.approx(300, rel=0.005)
+    assert any("fewer than two codes" in reason for reason in reasons)
 
 
 @pytest.mark.parametrize("threshold, margin", [(2.6, 2.6), (27.0, 4.0)])
@@ -238,11 +242,14 @@ def test_state_error_picks_the_worst_node(tmp_path, offsets, worst):
     assert figures["op_state_err_mv"] == pytest.approx(worst, abs=0.05)
 
 
-def test_operating_point_of_another_state_fails(tmp_path):
+def test_operating_point_of_another_state_leaves_no_loop_figure(tmp_path):
     write_loop(tmp_path, threshold=13.0, offsets={"mid": 0.6})
     write_run(tmp_path, decay_code=16)
-    with pytest.raises(measure.MeasureError):
-        mismatch.mismatch(tmp_path)
+    figures, reasons = mismatch.mismatch(tmp_path)
+    for name in ("th_code", "margin_lsb", "cal_code", "amp_decay_mv", "g_code0_pct"):
+        assert name not in figures
+    assert figures["starts"] == 1
+    assert any("operating point" in reason for reason in reasons)
 
 
 # bad input

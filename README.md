@@ -19,22 +19,26 @@ reference, so a soft compression in one conveyor, not clipping, holds the amplit
                  |   v1 --[cc_c Y]  cc_c X --- R3 || Cl3 -- mid     cc_c Z --> v2 |
                  |   v2 --- R2 --- mid,  C1: v1 -- mid,  C2: v2 -- mid            |
                  +---------+---------------------------+--------------------------+
-                           | v2, xa                    ^ code[4:0] (lvlup)
+                           | v2                        ^ code[4:0] (lvlup)
                            v                           |
-  ibias --> peakdet (full wave) --> strongarm --> lvldn --> quadosc_cal (1.2 V logic)
-                  vref 200 mV --^   ^ strobe (lvlup)       clk, rst_n, en --^   --> code, done
+  ibias --> peakdet (crest of v2) --> strongarm --> lvldn --> quadosc_cal (1.2 V logic)
+            ^ dump (lvlup)  vref 200 mV --^   ^ strobe (lvlup)   clk, rst_n, en --^   --> code, done
 ```
 
 Every element of the oscillator returns to `mid`, a passive rppd divider of vdd. The
 calibration logic holds code 0 for 16 clock cycles so that the oscillator starts, then tries
 bits 4 to 0 for 32 cycles each, and raises done 178 cycles after reset release. It strobes the
-comparator only in the 8 deciding cycles of each trial.
+comparator only in the 8 deciding cycles of each trial, and 8 cycles before them it dumps the
+detector's hold, so that each decision reads the swing of the trial code and not the larger one
+of the restore phase at code 0. The detector follows the upper crest of v2 and compares it with
+a replica whose gate sits on the mean of v2, so the DC offset of v2 does not enter its reading.
 
 The conveyors' input stages have a split tail and an rppd between the sources of each pair,
 so they stay linear over the code-0 swing and their transconductance follows the oscillator's
-own resistors. cc_a compresses through two floating pairs, the second twice the first and
-driven with half the swing, whose linear terms cancel by device ratio, and both pairs are
-referred to the mean of v2. The threshold code then moves by about 2 codes over the corners.
+own resistors. cc_a compresses through two floating pairs, the second five units of the first
+and driven with a fifth of the swing, whose linear terms cancel by device ratio, and both pairs
+are referred to the mean of v2. The first pair steers fully near 0.3 V while the second stays
+nearly linear, so the compressor's conductance rises with the swing up to 0.8 V and never falls.
 
 ## Results
 
@@ -119,6 +123,7 @@ conveyors), and the picture of `iccii` above by `tools/plot_layout.py` (`make la
 | vddd | supply | 1.08 to 1.32 V | supply of the calibration logic and the level shifters' low side |
 | rst_n, en, clk | in | vddd | 1 MHz clock to the logic, en high before reset release |
 | strobe | logic to analog top | vddd | gated clock, a whole clk pulse in each of the 8 deciding cycles of a trial and low otherwise; clocks the comparator through its level shifter |
+| dump | logic to analog top | vddd | high for one cycle, 8 cycles before each trial's deciding window; clears the detector's hold through its level shifter |
 | ibias | in | about 1 V | 10 uA sunk by the detector |
 | vref | in | 200 mV | amplitude reference, one sampling capacitor load |
 | v1, v2 | out | `mid` ± 0.3 V | up to 0.1 pF each, no DC load |
@@ -141,8 +146,10 @@ Run the tests of the measurement code and the logic:
     make test
 
 `make sim BENCH=startup CORNER=slow` runs any bench at any corner. `make crossings` runs each
-block's shortest bench at the four crossing corners, and `make supply_order` the whole circuit
-with vddd up first and a 1 ms vdd ramp (see `doc/crossings.rst`). `make signoff` runs
+block's shortest bench and the whole calibration at the four crossing corners, `make
+supply_order CORNER=slow` the whole circuit with vddd up first and a 1 ms vdd ramp (see
+`doc/crossings.rst`), and `make cal_seeds` the whole calibration on 20 mismatch seeds at slow.
+These runs are too long for CI. `make signoff` runs
 `signoff run signoff/quadosc.toml`, which `.ci/run` calls on every configuration in
 `signoff/` after a build from source. Only a last line of SIGNOFF PASS from `signoff` is a
 sign-off. Until every row is met, the open items stand in `signoff/pending`, which CI prints,
