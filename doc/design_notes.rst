@@ -730,3 +730,24 @@ With the threshold read from the loop admittance, no figure depends on the kick 
 any longer: the calibration decides on swings of 100 mV and more, 16 cycles after the step. The
 ladder's gate drivers (see "Kick of the code step") are therefore not brought back, and the
 comparator-edge solver stop that they moved into the ``peakreal`` run stays out of the design.
+
+Operating points of the loop on seeds
+-------------------------------------
+
+On the new compressor and detector, the operating point of the whole circuit failed gmin and
+source stepping at some codes on several seeds at slow, with every node NaN after the PSP
+devices' Newton steps ran off, and ngspice's transient fallback then landed in a dead state
+(``mid`` near 0 V) or in another state, or ran for more than 16 min in its 10 us transient.
+Three changes were tried on the ``mc`` deck, on the same 20 seeds:
+
+1. A ``.nodeset`` of ``mid``, v1, v2, xa, xb and xc at half of vdd. Seeds 3 and 5, whose first
+   operating point had failed, converged, and 13 of 20 seeds read their threshold.
+2. 1 nS from every node to ground in place of 1 pS. Seed 8 converged at every code, but other
+   seeds failed, and the shunts moved the detector's reading by 7 mV through its 500 kOhm
+   filter, so the deck keeps 1 pS.
+3. The transient fallback bounded to 1 us (``optran``), so that a failing operating point
+   costs about 20 s, and a seed whose loop cannot be read still prints its start, code-0 swing
+   and detector error, without any figure of the loop.
+
+The cause inside the devices is the one of the solver stops at comparator edges (no voltage
+limiting in the kit's PSP), and the seeds without a threshold stay open.
