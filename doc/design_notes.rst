@@ -751,3 +751,14 @@ Three changes were tried on the ``mc`` deck, on the same 20 seeds:
 
 The cause inside the devices is the one of the solver stops at comparator edges (no voltage
 limiting in the kit's PSP), and the seeds without a threshold stay open.
+
+Solver option trtol
+-------------------
+
+The solver stops at comparator edges (see "Solver stops at comparator edges") come from
+Newton steps that run off in the kit's PSP, which has no voltage limiting, and from retries that
+start again from the failed iterate. ``trtol=1`` in the configuration's solver options keeps the
+time steps at the edges short enough that the first iteration does not run off. With it, the
+``peakdet`` and ``peakreal`` benches ran to the end at tt, slow and fast, and so did the ``cal``
+runs at the three corners and on four seeds at slow, with no solver stop (runs of revisions
+6310cd2 to 97b15ba, made while the new detector was merged).
