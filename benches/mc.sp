@@ -9,7 +9,7 @@ mc: threshold code from the loop admittance at v2, then the code-0 start and its
 .param tramp=2u ten=3u tsettle=11u tstep=15u tstop=30u edge=2n
 .param fstart=2meg fstop=8meg points=241
 .csparam ten={ten} tsettle={tsettle} tstep={tstep} tstop={tstop} edge={edge} level={vddd}
-.csparam fstart={fstart} fstop={fstop} points={points}
+.csparam fstart={fstart} fstop={fstop} points={points} half={vdd/2}
 
 * supplies, enable and code bits carry dc values for the operating point and
 * ramps for the transient, which starts from zero
@@ -140,6 +140,15 @@ foreach code 0 4 8 12 16 20 24 28 31
     alter vhold1 dc = $h1
     alter vhold2 dc = $h2
     op
+
+    * an operating point far from mid is not corrected towards, so the holds of
+    * the next codes keep the last good voltages
+    let midoff = v(xq.mid) - $&half
+    if abs(midoff) gt 0.5
+      let e1 = 1
+      let e2 = 1
+      break
+    end
     let hc1 = i(lhold1)
     let hc2 = i(lhold2)
     let e1 = ($j22 * hc1 - $j12 * hc2) / $det

@@ -17,6 +17,8 @@ DECAY_WINDOW = 1e-6
 # the operating point must be the state that the decayed oscillator rests in
 STATE_TOLERANCE = 5e-3
 RESTING = 20e-3
+# the deck writes a hold residual of 1 V where the operating point fell far from mid
+LOST_HOLD = 0.5
 # the detector's reading pk - rep against the swing, without mismatch at slow: it reads
 # 243.8 mV at a 296.9 mV code-0 swing and rises 0.655 mV a mV (mc runs of revision 6310cd2
 # with the deck's nodeset, at slow, nominal and five seeds)
@@ -131,8 +133,11 @@ def loop(folder):
     if codes[0] != 0:
         raise measure.MeasureError(f"the codes start at {codes[0]:g}, not at the start code 0")
     read, resonances, conductances, notes = [], [], [], []
-    for code in codes:
+    for index, code in enumerate(codes):
         frequency, wave = read_columns(folder / f"mc_ac_{int(code)}.txt", ["yre", "yim"])
+        if max(abs(state["hold1"][index]), abs(state["hold2"][index])) >= LOST_HOLD:
+            notes.append(f"code {int(code)}: no operating point near mid")
+            continue
         try:
             found = resonance(frequency, wave["yre"], wave["yim"])
         except measure.MeasureError as error:

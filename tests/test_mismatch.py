@@ -27,7 +27,8 @@ def admittance(frequency, conductance, resonance):
     return conductance + 1j * (omega * C2 - omega0 ** 2 * C2 / omega)
 
 
-def write_loop(folder, threshold=13.0, step_pct=1.0, resonance=3.9e6, codes=CODES, offsets=None, unread=()):
+def write_loop(folder, threshold=13.0, step_pct=1.0, resonance=3.9e6, codes=CODES, offsets=None, unread=(),
+               lost=()):
     offsets = offsets or {}
     frequency = np.linspace(2e6, 8e6, 241)
     rows = []
@@ -38,7 +39,8 @@ def write_loop(folder, threshold=13.0, step_pct=1.0, resonance=3.9e6, codes=CODE
             y = conductance + 1j * (1e-5 + 0 * frequency)
         np.savetxt(folder / f"mc_ac_{code}.txt", np.column_stack([frequency, y.real, frequency, y.imag]))
         state = {name: value + offsets.get(name, 0.0) for name, value in REST.items()}
-        rows.append([code, state["mid"], state["dv1"], state["dv2"], state["dxa"], 2.36e-3, 1e-7, -2e-7])
+        hold = (1.0, 1.0) if code in lost else (1e-7, -2e-7)
+        rows.append([code, state["mid"], state["dv1"], state["dv2"], state["dxa"], 2.36e-3, *hold])
     np.savetxt(folder / "mc_op.txt", np.array(rows))
 
 
@@ -166,6 +168,16 @@ def test_code_without_a_resonance_is_left_out(tmp_path):
     assert figures["g_code4_pct"] == pytest.approx(-9.0, rel=1e-3)
     assert figures["th_code"] == pytest.approx(13.0, abs=1e-3)
     assert any("code 0" in reason for reason in reasons)
+
+
+def test_code_whose_operating_point_is_lost_is_left_out(tmp_path):
+    write_loop(tmp_path, threshold=13.0, lost=(16,))
+    write_run(tmp_path, decay_code=16)
+    figures, reasons = mismatch.mismatch(tmp_path)
+    assert "g_code16_pct" not in figures
+    assert figures["g_code12_pct"] == pytest.approx(-1.0, rel=1e-3)
+    assert figures["th_code"] == pytest.approx(13.0, abs=1e-3)
+    assert any("code 16: no operating point" in reason for reason in reasons)
 
 
 def test_fewer_than_two_codes_with_a_resonance_leave_no_threshold(tmp_path):
