@@ -747,7 +747,11 @@ Three changes were tried on the ``mc`` deck, on the same 20 seeds:
    filter, so the deck keeps 1 pS.
 3. The transient fallback bounded to 1 us (``optran``), so that a failing operating point
    costs about 20 s, and a seed whose loop cannot be read still prints its start, code-0 swing
-   and detector error, without any figure of the loop.
+   and detector error, without any figure of the loop. An operating point more than 0.5 V from
+   half of vdd is left out and the hold voltages are not corrected towards it, because a
+   correction from such a point had carried the holds of every later code off as well. Before
+   this, five seeds ran past the bench's 8 min in their fallbacks and gave no figure at all,
+   not even their start.
 
 The cause inside the devices is the one of the solver stops at comparator edges (no voltage
 limiting in the kit's PSP), and the seeds without a threshold stay open.
