@@ -766,3 +766,16 @@ time steps at the edges short enough that the first iteration does not run off. 
 ``peakdet`` and ``peakreal`` benches ran to the end at tt, slow and fast, and so did the ``cal``
 runs at the three corners and on four seeds at slow, with no solver stop (runs of revisions
 6310cd2 to 97b15ba, made while the new detector was merged).
+
+Start row apart from the loop
+-----------------------------
+
+In the clean-clone CI run of revision 8bd9072 the loop's operating points still failed on some
+seeds, and ngspice reported those failures as errors, which void the whole run of a seed, its
+start from the supply ramp included. The locked start row then had no figure for those seeds.
+The ``mc`` bench is therefore again the transient deck that starts each seed from the supply
+ramp and reads the threshold from the growth after a code step, and the threshold of the
+linearised loop, the code-0 swing, its frequency, the decay and the detector's error run in
+their own bench, ``mcloop``. The own rows on the threshold read ``mcloop``, and so does the
+margin row ``loop_margin_seeds``, while the locked ``mismatch_margin`` stays on the growth fit
+until the loop's operating points converge on every seed.
