@@ -632,7 +632,7 @@ extracted core, and moves the threshold by about 0.6 codes for each 0.1 pF at ev
 Code-0 swing at fast
 --------------------
 
-With the new compressor the code-0 swing is 505 mV at fast on the extracted core (``startup``
+With the new compressor the code-0 swing is 496 mV at fast on the extracted core (``startup``
 and ``mc``), against the 460 mV of the architecture. The ``compressor`` bench reads 21 % of 1/R2
 at 460 mV there, but the conveyors give back about 5 to 7 % of excess gain at that swing, as the
 threshold and the code-0 swing at each corner show. About 1.45 pF beside R3 would bring fast to

@@ -232,12 +232,12 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
    * - 36
      - The compressor's conductance peaked near 0.5 V and fell beyond, so 7 of 20 seeds at slow ran to 485 to 645 mV at code 0 and a large limit cycle lived beside the small one at codes above the threshold.
      - serious
-     - The compressor's second pair is five units of the first on a fifth of the swing, so its conductance rises to 0.8 V at every corner. The code-0 swing is 505 mV at fast, and some seeds at slow still reach a large, low-frequency state, whose cause was found in the input stages' tail headroom (design notes, "Large low-frequency state at slow"). Both stay open.
+     - The compressor's second pair is five units of the first on a fifth of the swing, so its conductance rises to 0.8 V at every corner. The code-0 swing is 496 mV at fast, and some seeds at slow still reach a large, low-frequency state, whose cause was found in the input stages' tail headroom (design notes, "Large low-frequency state at slow"). Both stay open.
      - own rows ``compressor_monotonic``, ``code0_swing``, ``code0_swing_seeds``, ``code0_frequency``, ``decay_from_code0``, ``decay_from_code0_seeds``
    * - 37
      - The threshold had been lowered so that fast did not run away, and the code the search reached at slow sat near the bottom of the range (code 3 without mismatch, one seed one code from the end).
      - serious
-     - With the new compressor the threshold reads 14.9, 12.5 and 15.9 at tt, slow and fast without mismatch, and the calibration ends at codes 9, 5 and 12. Seeds below the nominal threshold at slow still reach codes near the bottom of the range.
+     - With the new compressor the threshold reads 14.6, 12.5 and 15.6 at tt, slow and fast without mismatch (``mcloop``), and the calibration ends at codes 9, 5 and 12. Not fixed over the seeds: the compressor's small-swing conductance is twice as large at slow as at fast, so seeds below the nominal threshold at slow still reach codes near the bottom of the range, and a higher threshold would take the code-0 swing at fast further past 460 mV.
      - own rows ``threshold_code``, ``threshold_code_seeds``, ``calibrated_margin``, ``cal_seeds_code_margin``
    * - 38
      - ``mc`` read the threshold from the envelope growth after a code step, which kicked v2 past the fit's window, so 6 of 20 seeds at slow and the fast corner gave no value.

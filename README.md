@@ -51,69 +51,80 @@ conveyors, as are all other figures of the whole circuit. Corners are tt (3.3 V,
 (ss, 3.0 V, −40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives).
 
 The figures come from the `signoff run` of both configurations that `.ci/run` made on a clean
-clone of revision 6bbd5ac, with the distribution's Python first on PATH and an empty HOME. The
-drawn core's own configuration ends in SIGNOFF PASS (drc, lvs, its planted layout fault and
-`corestab.pm_min_deg` at 56.1, 56.6 and 55.7 degrees at tt, slow and fast). The whole circuit
-ends in SIGNOFF OPEN, with its open items in `signoff/pending`. The whole CI run took 13.7 min
-of wall time and 89 min of CPU on 8 cores. The circuit and benches are those of revision
-aed99c6, whose CI run read the same figures.
+clone of revision e2c6332, with /usr/bin first on PATH and an empty HOME. The drawn core's own
+configuration ends in SIGNOFF PASS (drc, lvs, its planted layout fault and
+`corestab.pm_min_deg`). The whole circuit ends in SIGNOFF OPEN, with its open items in
+`signoff/pending`. CI_TIME_SENTENCE
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| function_tt | cal.quad_err_deg | at most 5 deg | 1.42 | | |
+| function_tt | cal.quad_err_deg | at most 5 deg | 1.71 | | |
 | function | cal.done_us | at most 200 us | 178.0 | 178.0 | 178.0 |
-| supply_current | startup.idd_ma | at most 2.5 mA | 2.36 | | |
-| frequency (extracted) | cal.freq_err_pct | within 6 % | 3.31 (−3.31 signed) | 4.45 (−4.45) | 3.07 (−3.07) |
-| startup | startup.t90_us | at most 15 us | 2.74 | 3.36 | 2.32 |
-| amplitude | cal.amp_mv | 180 to 300 mV | 221 | 218 | 219 |
-| thd (extracted) | cal.thd_dbc | at most −35 dBc | −50.2 | −47.4 | −53.0 |
+| supply_current | startup.idd_ma | at most 2.5 mA | 2.48 | | |
+| frequency (extracted) | cal.freq_err_pct | within 6 % | 3.09 (−3.09 signed) | 4.22 (−4.22) | 3.02 (−3.02) |
+| startup | startup.t90_us | at most 15 us | 2.62 | 3.21 | 2.33 |
+| amplitude | cal.amp_mv | 180 to 300 mV | 202.5 | 200.1 | 205.0 |
+| thd (extracted) | cal.thd_dbc | at most −35 dBc | −52.3 | −48.6 | −55.7 |
 | mismatch_start | mc.starts | every seed | | 20 of 20 | |
-| mismatch_margin | mc.margin_lsb | at least 2 LSB | | 6 of 20 seeds unreadable, the others 7.0 or more | |
-| phase_margin_a | stab.pm_a_deg | at least 55 deg | 61.8 | 62.0 | 61.6 |
+| mismatch_margin | mc.margin_lsb | at least 2 LSB | | 2 of 20 seeds unreadable, the others 7.93 or more | |
+| phase_margin_a | stab.pm_a_deg | at least 55 deg | 61.9 | 62.2 | 61.7 |
 | phase_margin_b | stab.pm_b_deg | at least 55 deg | 63.0 | 63.3 | 62.6 |
 | phase_margin_c | stab.pm_c_deg | at least 55 deg | 67.3 | 67.7 | 67.1 |
-| bias_startup | bias.start_us | at most 5 us | 0.037 | 0.040 | 0.033 |
-| core_phase_margin (core alone, extracted) | corestab.pm_min_deg | at least 55 deg | 56.1 | 56.6 | 55.7 |
+| bias_startup | bias.start_us | at most 5 us | 0.037 | 0.040 | 0.034 |
+| core_phase_margin (core alone, extracted) | corestab.pm_min_deg | at least 55 deg | 56.3 | 56.7 | 55.8 |
 | model rows, logic rows, flow rows | | | not built | | |
-| thd_stretch | cal.thd_dbc | at most −45 dBc | −50.2 | | |
-| startup_stretch | startup.t90_us | at most 8 us | 2.74 | | |
-| threshold_code (own) | mc.th_code | 10 to 26 | 13.2 | 11.1 | not read |
-| threshold_code_seeds (own) | mc.th_code | 10 to 26 | | 7.0 to 14.3, 6 unreadable | |
-| calibrated_margin (own) | mc.cal_margin_lsb | at least 2 LSB | | 1.02 at the least, 6 unreadable | |
-| peakdet_threshold (own) | peakdet.thr_err_mv | within ±10 mV | −0.75 | solver stop | solver stop |
-| peakreal_threshold (own) | peakreal.thr_err_mv | within ±10 mV | −0.01 | 4.49 | −6.51 |
+| thd_stretch | cal.thd_dbc | at most −45 dBc | −52.3 | | |
+| startup_stretch | startup.t90_us | at most 8 us | 2.62 | | |
+| threshold_code (own) | mcloop.th_code | 10 to 26 | 14.6 | 12.5 | 15.6 |
+| threshold_code_seeds (own) | mcloop.th_code | 10 to 26 | | 7.97 to 13.8 on 12 seeds, 8 without a threshold | |
+| loop_margin_seeds (own) | mcloop.margin_lsb | at least 2 LSB | | 7.97 or more on 12 seeds, 8 without a threshold | |
+| calibrated_margin (own) | mcloop.cal_margin_lsb | at least 2 LSB | | 0.38 to 8.44 on 12 seeds, 8 without a threshold | |
+| code0_swing (own) | mcloop.amp_code0_mv | at most 460 mV | 380 | 297 | 496 |
+| code0_swing_seeds (own) | mcloop.amp_code0_mv | at most 460 mV | | 205 to 330 on 14 seeds, 628 to 657 on 5 in the large state, 1 not read | |
+| code0_frequency (own) | mcloop.f_code0_err_pct | within 5 % | −2.64 | −1.37 | −3.51 |
+| decay_from_code0 (own) | mcloop.amp_decay_mv | at most 5 mV | 0.66 | 0.55 | 0.36 |
+| decay_from_code0_seeds (own) | mcloop.amp_decay_mv | at most 5 mV | | 0.41 to 1.63 on the 12 seeds with a threshold | |
+| detector_error_seeds (own) | mcloop.det_err_mv | within ±10 mV | | −37.6 to +37.8 on 19 seeds | |
+| cal_seeds_amplitude (own) | cal.amp_mv, 4 seeds | 180 to 300 mV | | 195.4 to 237.1 | |
+| cal_seeds_frequency (own) | cal.freq_err_pct, 4 seeds | at most 6 % | | 4.60 to 5.28 | |
+| cal_seeds_thd (own) | cal.thd_dbc, 4 seeds | at most −35 dBc | | −48.8 to −40.7 | |
+| cal_seeds_code_margin (own) | cal.code_margin_lsb, 4 seeds | at least 2 LSB | | 1 to 6 (codes 3, 1, 6, 1) | |
+| compressor_monotonic (own) | compressor.monotonic | 1 | 1 | 1 | 1 |
+| peakdet_threshold (own) | peakdet.thr_err_mv | within ±10 mV | 3.25 | 1.25 | 3.25 |
+| peakdet_offset_shift (own) | peakdet.offset_shift_mv | at most 5 mV | 2.0 | 2.0 | 1.0 |
+| peakreal_threshold (own) | peakreal.thr_err_mv | within ±10 mV | 0.70 | −0.30 | 1.86 |
 | r4dac_monotonic (own) | r4dac.monotonic | 1 | 1 | 1 | 1 |
 | r4dac_dnl (own) | r4dac.dnl_max_lsb | at most 0.5 LSB | 0.025 | 0.057 | 0.011 |
-| conveyor_gain_yx (own) | conveyor.gain_yx | 0.99 to 1 | 0.998 | 0.998 | 0.998 |
-| conveyor_gain_yx_swing (own) | conveyor.gain_yx_err_pct | at most 1 % | 0.82 | 8.78 | 0.40 |
+| conveyor_gain_yx (own) | conveyor.gain_yx | 0.99 to 1 | 0.998 | 0.999 | 0.998 |
+| conveyor_gain_yx_swing (own) | conveyor.gain_yx_err_pct | at most 1 % | 0.93 | 9.29 | 0.40 |
+| conveyor_soft_gain_yx_swing (own) | conveyor.soft_gain_yx_err_pct | at most 1 % | 0.86 | 8.86 | 0.40 |
 | conveyor_gain_xz (own) | conveyor.gain_xz | 0.99 to 1 | 0.985 | 0.982 | 0.985 |
+| conveyor_gain_xz_swing (own) | conveyor.gain_xz_err_pct | at most 1 % | 0.77 | 2.43 | 0.36 |
 | conveyor_rx (own) | conveyor.rx_ohm | at most 20 Ohm | 5.0 | 5.3 | 4.8 |
-| mid_ripple (own) | startup.mid_ripple_mv | at most 2 mV | 17.2 | 15.2 | 23.0 |
-| mid_offset (own) | startup.mid_offset_mv | at most 20 mV | 43 | 123 | 39 |
+| mid_ripple (own) | startup.mid_ripple_mv | at most 2 mV | 19.3 | 17.2 | 25.8 |
+| mid_offset (own) | startup.mid_offset_mv | at most 20 mV | 47.6 | 129.2 | 37.1 |
 | bias_good_supply (own) | bias.bgood_vdd_v | 2.4 to 2.9 V | 2.72 | 2.62 | 2.89 |
 | level_shift_off (own) | lvlshift.off_max_v | at most 0.3 V | 0.0 | 0.0 | 0.0 |
 
-The calibration ends at code 7 at tt, 3 at slow and 10 at fast. Without mismatch the `mc`
-bench reads the threshold code at 13.2 and 11.1 at tt and slow, and the swing at code 0 at 365,
-277 and 479 mV. At fast the step to its trial code 8 kicks v2 past the 20 mV window of the
-growth fit, so the threshold is not read there. Over the 20 seeds at slow, 14 read a threshold
-code of 7.0 to 14.3 and 6 cannot be read, for the same reason. The runs at the crossings of
-the specification's ranges and the supply-order run are recorded in `doc/crossings.rst`,
-failures too.
+The calibration ends at code 9 at tt, 5 at slow and 12 at fast, and on the four seeds at slow
+at codes 3, 1, 6 and 1. The `mcloop` bench reads the threshold code from the conductance of the
+linearised loop at v2 at nine codes; its operating points do not converge on every seed at
+slow, and a seed without them gives no figure of the loop (design notes, "Operating points of
+the loop on seeds"). The `mc` bench carries the locked start and margin rows, with the start
+from the supply ramp and the threshold from the growth after a code step. The runs at the
+crossings of the specification's ranges, the supply-order run and the calibration of 20 seeds
+were not repeated on the present compressor and detector; the records of the former circuit
+are in `doc/crossings.rst`.
 
-The wall time of each run in that CI run, one thread each and eight at a time, taken from its
-files' times: `cal` 13.7, 13.2 and 13.5 min at tt, slow and fast, `peakreal` 4.5, 5.4 and
-4.1 min, `startup` 2.8, 2.4 and 2.7 min, `mc` 1.3, 1.2 and 1.5 min without mismatch and 1.1
-to 1.6 min for each seed at slow, `conveyor` 0.6, 1.3 and 0.6 min, `peakdet` under 1 min, and
-`stab`, `bias`, `r4dac` and `lvlshift` under 30 s each. The drawn core's configuration took
-under 1 min.
+The wall time of each `cal` run, one thread each and eight at a time, was about 13 min, and a
+`mcloop` seed took 2 to 20 min (the seeds whose operating points fail take longest).
 
 ![The drawn iccii](doc/layout_iccii.png)
 
 ![v1, v2 and done through a calibration at tt](doc/plots/cal_tt.png)
 
 The plot is made by `tools/plot_cal.py` from the `cal` run at tt of that CI run (extracted
-conveyors), and the picture of `iccii` above by `tools/plot_layout.py` (`make layout_png`).
+conveyors), and the pictures of the drawn cells by `tools/plot_layout.py` (`make layout_png`).
 
 ## Ports
 
