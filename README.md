@@ -54,7 +54,10 @@ The figures come from the `signoff run` of both configurations that `.ci/run` ma
 clone of revision e2c6332, with /usr/bin first on PATH and an empty HOME. The drawn core's own
 configuration ends in SIGNOFF PASS (drc, lvs, its planted layout fault and
 `corestab.pm_min_deg`). The whole circuit ends in SIGNOFF OPEN, with its open items in
-`signoff/pending`. CI_TIME_SENTENCE
+`signoff/pending`. Its spec check took 2031 s (33.9 min) of wall time on 8 cores, so the whole
+CI run is over the 35 min that the project aims at; the planted fault's `stab` run at slow was
+still running 6 min after that check, where it had taken well under a minute before, and its
+end was not seen in this session.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
