@@ -173,18 +173,23 @@ def mismatch(folder):
     return figures, reasons
 
 
-def main(argv):
+def report(label, figures_of):
+    """Print the figures and reasons of one seed's run folder, or fail with the reason."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures, reasons = mismatch(folder)
+        figures, reasons = figures_of(folder)
     except (measure.MeasureError, OSError, ValueError) as error:
-        print(f"growth: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     for reason in reasons:
-        print(f"growth: {reason}")
+        print(f"{label}: {reason}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return report("growth", mismatch)
 
 
 if __name__ == "__main__":

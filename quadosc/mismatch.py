@@ -1,8 +1,6 @@
 """Threshold code from the loop admittance at v2, and the code-0 swing, frequency and decay of one seed."""
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -242,17 +240,7 @@ def mismatch(folder):
 
 
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures, reasons = mismatch(folder)
-    except (measure.MeasureError, OSError, ValueError) as error:
-        print(f"mismatch: {error}", file=sys.stderr)
-        return 1
-    for reason in reasons:
-        print(f"mismatch: {reason}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return growth.report("mismatch", mismatch)
 
 
 if __name__ == "__main__":
