@@ -42,7 +42,7 @@ cload2 v2 0 0.1p
 * inductors that are open above 1 MHz and leave the loop crossover untouched
 lhold1 v1 mid 1
 lhold2 v2 mid 1
-.nodeset v(v1)=1.65 v(v2)=1.65 v(xa)=1.65 v(xb)=1.65 v(xc)=1.65
+.nodeset v(v1)={vdd/2} v(v2)={vdd/2} v(xa)={vdd/2} v(xb)={vdd/2} v(xc)={vdd/2} v(mid)={vdd/2}
 
 .control
 save xa xa_s xb xb_s xc xc_s mid vdd bgood run xbias.vn
