@@ -779,3 +779,15 @@ linearised loop, the code-0 swing, its frequency, the decay and the detector's e
 their own bench, ``mcloop``. The own rows on the threshold read ``mcloop``, and so does the
 margin row ``loop_margin_seeds``, while the locked ``mismatch_margin`` stays on the growth fit
 until the loop's operating points converge on every seed.
+
+Planted fault at slow
+---------------------
+
+The clean-clone CI run of revision e2c6332 ended in SIGNOFF FAIL on its planted fault alone.
+With the lead capacitor wired straight to xb, the ``stab`` bench read 46.1 and 46.5 degrees for
+cc_b at tt and fast, but at slow its operating point failed gmin and source stepping and the
+transient fallback stopped on timestep too small, and a run that gives no value is no catch.
+The bench's ``.nodeset`` held every node at 1.65 V, half of the typical supply. At half of each
+corner's own supply, and with ``mid`` set too, every operating point of that run converged by
+gmin stepping and read 46.1 degrees at slow, and the bench without the fault reads the same
+margins as before at tt, slow and fast.

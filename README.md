@@ -52,12 +52,13 @@ conveyors, as are all other figures of the whole circuit. Corners are tt (3.3 V,
 
 The figures come from the `signoff run` of both configurations that `.ci/run` made on a clean
 clone of revision e2c6332, with /usr/bin first on PATH and an empty HOME. The drawn core's own
-configuration ends in SIGNOFF PASS (drc, lvs, its planted layout fault and
-`corestab.pm_min_deg`). The whole circuit ends in SIGNOFF OPEN, with its open items in
-`signoff/pending`. Its spec check took 2031 s (33.9 min) of wall time on 8 cores, so the whole
-CI run is over the 35 min that the project aims at; the planted fault's `stab` run at slow was
-still running 6 min after that check, where it had taken well under a minute before, and its
-end was not seen in this session.
+configuration ended in SIGNOFF PASS (drc, lvs, its planted layout fault and
+`corestab.pm_min_deg`). The whole circuit's spec check ended OPEN, with its open items in
+`signoff/pending`, but the configuration ended in SIGNOFF FAIL on its planted fault, whose
+`stab` run at slow found no operating point. The bench's operating point now starts at half of
+each corner's supply (design notes, "Planted fault at slow"); a clean-clone CI run of that
+revision was not made. The CI run took 2548 s (42.5 min) of wall time on 8 cores and 227 min
+of CPU, over the 35 min that the project aims at; its spec check took 2031 s.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
