@@ -9,7 +9,6 @@ from quadosc.post import read_columns, read_figures
 
 R2 = 2e3
 DECAY_STEP = 3
-STARTED = 100e-3
 # the swing left after the decay is read over the last periods of the run
 DECAY_WINDOW = 1e-6
 # the operating point must be the state that the decayed oscillator rests in
@@ -181,9 +180,9 @@ def mismatch(folder):
 
     # code-0 start and settled swing
     _, started, _ = growth.envelope(time, wave["dv2"], t["t_enable"], t["t_step"])
-    figures["starts"] = int(started[-1] >= STARTED)
+    figures["starts"] = int(started[-1] >= growth.STARTED)
     if not figures["starts"]:
-        reasons.append(f"v2 is below {1e3 * STARTED:g} mV at the end of code 0")
+        reasons.append(f"v2 is below {1e3 * growth.STARTED:g} mV at the end of code 0")
     t_set, v2_set = measure.window(time, wave["dv2"], t["t_settle"], t["t_step"])
     try:
         swing = crest_amplitude(t_set, v2_set)
