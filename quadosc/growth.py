@@ -1,4 +1,4 @@
-"""Start and threshold code of a mismatch run from the envelope growth of v2."""
+"""Envelope of v2, and the codes that the threshold and the code-0 swing give."""
 import os
 import sys
 from pathlib import Path
@@ -6,22 +6,15 @@ from pathlib import Path
 import numpy as np
 
 from quadosc import measure
-from quadosc.post import read_columns, read_figures
 
 NOMINAL_FREQUENCY = 3.98e6
 STARTED = 100e-3
 REFERENCE = 200e-3
-SMALL = 20e-3
 FLOOR = 50e-6
-# every code step kicks v2 by 3 to 9 mV, so the first 0.2 us after it is not read
-SETTLE = 0.2e-6
 TOP_CODE = 31
 MIN_CYCLES = 2
 POINTS_PER_PERIOD = 64
 REFINEMENTS = 3
-
-TIMES = ["t_enable", "t_decay1", "t_trial1", "t_decay2", "t_trial2", "t_stop"]
-CODES = ["trial1", "trial2"]
 
 
 def phasors(time, value, frequency, start, stop):
@@ -71,41 +64,6 @@ def envelope(time, value, start, stop, guess=NOMINAL_FREQUENCY):
     return centres, np.abs(amplitudes), frequency
 
 
-def small_signal_rate(centres, amplitudes, high=SMALL, low=FLOOR):
-    """Exponential rate (1/s, negative for decay) of the envelope below high.
-
-    The window must open below high. Only the stretch before the envelope first
-    leaves the band low..high is fitted, so a seed that grows into compression
-    is read on its small-signal part alone.
-    """
-    centres = np.asarray(centres, dtype=float)
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    if centres.size == 0 or centres.shape != amplitudes.shape or not np.all(np.isfinite(amplitudes)):
-        raise measure.MeasureError("no usable envelope")
-    if amplitudes[0] >= high:
-        raise measure.MeasureError(f"the window opens at {1e3 * amplitudes[0]:.3g} mV, not below {1e3 * high:g} mV")
-    inside = (amplitudes < high) & (amplitudes > low)
-    stretch = len(inside) if inside.all() else int(np.argmin(inside))
-    if stretch < 2 * MIN_CYCLES:
-        raise measure.MeasureError(f"{stretch / 2:g} periods between {1e3 * low:g} and {1e3 * high:g} mV")
-    slope, _ = np.polyfit(centres[:stretch], np.log(amplitudes[:stretch]), 1)
-    return float(slope)
-
-
-def threshold_code(codes, rates):
-    """Code at which the rate, taken as linear in code, crosses zero."""
-    (code_a, code_b), (rate_a, rate_b) = codes, rates
-    if code_a == code_b:
-        raise measure.MeasureError("the two trial codes are equal")
-    if not (np.isfinite(rate_a) and np.isfinite(rate_b)):
-        raise measure.MeasureError("a rate is not finite")
-    per_code = (rate_b - rate_a) / (code_b - code_a)
-    if per_code >= 0:
-        raise measure.MeasureError(f"the rate does not fall with the code ({rate_a:.3g}/s at {code_a}, "
-                                   f"{rate_b:.3g}/s at {code_b})")
-    return code_a - rate_a / per_code
-
-
 def margin_lsb(threshold):
     return min(threshold, TOP_CODE - threshold)
 
@@ -124,55 +82,6 @@ def calibrated_code(threshold, swing_code0, reference=REFERENCE):
     return float(threshold * (1 - (reference / swing_code0) ** 2))
 
 
-def mismatch(folder):
-    """Figures of one seed and the reasons for any failing one."""
-    time, wave = read_columns(folder / "mc_wave.txt", ["dv"])
-    deck = read_figures(folder / "run.log", TIMES + CODES)
-    value = wave["dv"]
-    t = {name: deck[name] for name in TIMES}
-    if np.any(np.diff([t[name] for name in TIMES]) <= 0):
-        raise measure.MeasureError("the step times do not increase")
-    if time[-1] < t["t_stop"] - 1e-9:
-        raise measure.MeasureError(f"the run ends at {time[-1]:g} s, before {t['t_stop']:g} s")
-
-    _, swing, frequency = envelope(time, value, t["t_enable"], t["t_decay1"])
-    figures = {"starts": int(swing[-1] >= STARTED), "amp_code0_mv": 1e3 * swing[-1], "f_code0_mhz": frequency / 1e6}
-    reasons = []
-    if not figures["starts"]:
-        reasons.append(f"v2 is below {1e3 * STARTED:g} mV at the end of code 0")
-
-    rates = []
-    for number, (decay, trial, end) in enumerate([("t_decay1", "t_trial1", "t_decay2"),
-                                                  ("t_decay2", "t_trial2", "t_stop")], 1):
-        _, decayed, _ = envelope(time, value, t[decay] + SETTLE, t[trial])
-        figures[f"decay{number}_mv"] = 1e3 * decayed[-1]
-        if decayed[-1] >= SMALL:
-            reasons.append(f"code {TOP_CODE} leaves {1e3 * decayed[-1]:.3g} mV at {1e6 * t[trial]:g} us, "
-                           f"not below {1e3 * SMALL:g} mV")
-            break
-        centres, amplitudes, _ = envelope(time, value, t[trial] + SETTLE, t[end])
-        try:
-            rates.append(small_signal_rate(centres, amplitudes))
-        except measure.MeasureError as error:
-            reasons.append(f"trial window at {1e6 * t[trial]:g} us: {error}")
-            break
-
-    codes = [int(deck[name]) for name in CODES]
-    for code, rate in zip(codes, rates):
-        figures[f"rate_code{code}_per_us"] = rate * 1e-6
-    if len(rates) == 2:
-        try:
-            figures["th_code"] = threshold_code(codes, rates)
-            figures["margin_lsb"] = margin_lsb(figures["th_code"])
-            figures["cal_code"] = calibrated_code(figures["th_code"], swing[-1])
-            figures["cal_margin_lsb"] = margin_lsb(figures["cal_code"])
-        except measure.MeasureError as error:
-            reasons.append(str(error))
-    for name in ("margin_lsb", "cal_margin_lsb"):
-        figures.setdefault(name, -1)
-    return figures, reasons
-
-
 def report(label, figures_of):
     """Print the figures and reasons of one seed's run folder, or fail with the reason."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -186,11 +95,3 @@ def report(label, figures_of):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
-
-
-def main(argv):
-    return report("growth", mismatch)
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))
