@@ -791,3 +791,29 @@ The bench's ``.nodeset`` held every node at 1.65 V, half of the typical supply. 
 corner's own supply, and with ``mid`` set too, every operating point of that run converged by
 gmin stepping and read 46.1 degrees at slow, and the bench without the fault reads the same
 margins as before at tt, slow and fast.
+
+Operating points from the seed's resting state
+----------------------------------------------
+
+Each operating point of the whole circuit began from the deck's few nodesets at half of vdd,
+and every one of them went through gmin stepping, about 1500 Newton iterations, since
+ngspice starts each ``op`` afresh and the kit's PSP has no voltage limiting to hold a
+diverging iteration near the solution. With a nodeset on each of the 231 named nets at its
+value from a converged operating point, the same operating point at slow converged in 14
+iterations without gmin stepping, and again after a 10 mV change of a hold. Nodesets on the
+62 nets of the loop, mid and the bias lines alone did not converge, nor with the detector
+added; the comparator's latch, the level shifters and the ladder's switch nodes are needed
+too, since each can settle on either side.
+
+The ``mc`` bench therefore lets every seed rest at code 31 after the supply ramp (8 us, the
+swing on v2 below 1.6 mV at the end on the 20 seeds), takes the last value of each net of the
+list in ``tools/nodesets.py`` as its nodeset through ``alterparam`` and ``reset``, and then
+runs the operating points and admittance sweeps at each code. The nodesets go back to 0 V and
+the circuit is reset again before the second transient, which starts from the supply ramp and
+steps from code 0 to three codes above the threshold; with the resting values left in place,
+that transient's first operating point at zero supply had gone through gmin stepping. In a
+``signoff sim`` run of ``mc`` at tt, slow and fast and on the 20 seeds at slow, no operating
+point of the loop needed gmin stepping, every seed read its threshold (7.97 to 16.55 at slow),
+and each seed took about 3.5 min with eight runs at a time. The locked start and margin rows
+and the threshold, code-0 and decay rows now all read this one bench, and the growth fit is no
+longer used.

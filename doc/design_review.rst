@@ -237,12 +237,12 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
    * - 37
      - The threshold had been lowered so that fast did not run away, and the code the search reached at slow sat near the bottom of the range (code 3 without mismatch, one seed one code from the end).
      - serious
-     - With the new compressor the threshold reads 14.6, 12.5 and 15.6 at tt, slow and fast without mismatch (``mcloop``), and the calibration ends at codes 9, 5 and 12. Not fixed over the seeds: the compressor's small-swing conductance is twice as large at slow as at fast, so seeds below the nominal threshold at slow still reach codes near the bottom of the range, and a higher threshold would take the code-0 swing at fast further past 460 mV.
+     - With the new compressor the threshold reads 14.6, 12.5 and 15.6 at tt, slow and fast without mismatch (``mc``), and the calibration ends at codes 9, 5 and 12. Not fixed over the seeds: the compressor's small-swing conductance is twice as large at slow as at fast, so seeds below the nominal threshold at slow still reach codes near the bottom of the range, and a higher threshold would take the code-0 swing at fast further past 460 mV.
      - own rows ``threshold_code``, ``threshold_code_seeds``, ``calibrated_margin``, ``cal_seeds_code_margin``
    * - 38
      - ``mc`` read the threshold from the envelope growth after a code step, which kicked v2 past the fit's window, so 6 of 20 seeds at slow and the fast corner gave no value.
      - serious
-     - The threshold is read from the conductance of the linearised loop at v2, at the rising zero of its susceptance, at nine codes, with no code step (design notes, "Threshold read from the loop admittance"). It read 12.99 at tt against 13.20 from the growth fit on the same circuit.
+     - The threshold is read from the conductance of the linearised loop at v2, at the rising zero of its susceptance, at nine codes, with no code step (design notes, "Threshold read from the loop admittance"). It read 12.99 at tt against 13.20 from the growth fit on the same circuit. The operating points at each code start from the seed's own resting state at code 31 (design notes, "Operating points from the seed's resting state"), so every seed gives a value, and the start from the supply ramp runs in the same bench.
      - locked ``mismatch_margin``; own rows ``threshold_code``, ``threshold_code_seeds``; ``tests/test_mismatch.py``
    * - 39
      - ngspice stopped now and then with "timestep too small" at comparator edges, from Newton overshoot in the kit's PSP without voltage limiting and retries that start from the failed iterate.
