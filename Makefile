@@ -88,7 +88,7 @@ CROSSING_JOBS ?= 2
 
 crossings: netlist logic venv extract
 	@mkdir -p build/crossings
-	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings/sim \
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings/sim \
 	  >build/crossings/sim.log 2>&1; status=$$?; cat build/crossings/sim.log; \
 	python3 -m tools.crossings build/crossings/sim.log build/crossings/sim/spec >build/crossings/table.rst && \
 	echo "table in build/crossings/table.rst, revision $$(git rev-parse --short HEAD)"; exit $$status
