@@ -18,18 +18,21 @@ T {devices on y and xs dump into the rails,
 so ref carries no tail difference} 490 100 0 0 0.25 0.25 {}
 T {gain node} 1250 -330 0 0 0.25 0.25 {}
 T {diode for 20 uA
-from bias,
-0.38 V overdrive} 70 -585 0 1 0.2 0.2 {}
+from bias, fingers twice
+as wide for a low
+tail saturation voltage} 70 -585 0 1 0.2 0.2 {}
 T {20 uA into the
 nmos diode} 370 -585 0 0 0.2 0.2 {}
-T {nmos diode,
-0.35 V overdrive} 370 -25 0 0 0.2 0.2 {}
+T {nmos diode, fingers
+twice as wide} 370 -25 0 0 0.2 0.2 {}
 T {30 uA,
 1.5 bias units} 730 -585 0 0 0.2 0.2 {}
-T {0.2 V overdrive leaves
-the tail 0.4 V
-at 3.0 V, -40 C} 730 -405 0 0 0.2 0.2 {}
-T {0.2 V overdrive} 730 -205 0 0 0.2 0.2 {}
+T {100 um at 0.14 V overdrive
+leaves the tail 0.41 V at rest
+and 0.15 V at y = mid + 0.45 V,
+ss, 3.0 V, -40 C} 730 -405 0 0 0.2 0.2 {}
+T {32 um, tail 0.53 V at rest
+and 0.24 V at y = mid - 0.45 V} 730 -205 0 0 0.2 0.2 {}
 T {30 uA} 730 -25 0 0 0.2 0.2 {}
 T {30 uA} 1050 -585 0 1 0.2 0.2 {}
 T {ref side drives
@@ -38,7 +41,9 @@ T {ref side} 1050 -205 0 1 0.2 0.2 {}
 T {30 uA} 1050 -25 0 1 0.2 0.2 {}
 T {16 kohm, linear to
 0.75 V at 30 uA} 840 -545 0 0 0.2 0.2 {}
-T {16 kohm} 840 -185 0 0 0.2 0.2 {}
+T {17.4 kohm, 10 % above RPY
+so that the even-order terms
+of the two halves cancel} 840 -185 0 0 0.2 0.2 {}
 T {copy of MPBY} 1530 -585 0 0 0.2 0.2 {}
 T {copy of PY2} 1530 -405 0 0 0.2 0.2 {}
 T {copy of NY2} 1530 -205 0 0 0.2 0.2 {}
@@ -240,44 +245,44 @@ C {ipin.sym} 2060 -240 2 0 {name=p5 lab=xs}
 C {opin.sym} 2960 -360 0 0 {name=p6 lab=z}
 C {ipin.sym} -60 -200 0 0 {name=p7 lab=ref}
 C {ipin.sym} -60 -490 0 0 {name=p8 lab=ib}
-C {sg13g2_pr/sg13_hv_pmos.sym} 160 -560 0 1 {name=MB model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=2 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 -560 0 0 {name=MR model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=2 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 0 0 0 {name=MNR model=sg13_hv_nmos spiceprefix=X w=3u l=1u ng=2 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -560 0 0 {name=MPAY model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -560 0 1 {name=MPBY model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 -560 0 1 {name=MB model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 -560 0 0 {name=MR model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 0 0 0 {name=MNR model=sg13_hv_nmos spiceprefix=X w=6u l=1u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -560 0 0 {name=MPAY model=sg13_hv_pmos spiceprefix=X w=30u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -560 0 1 {name=MPBY model=sg13_hv_pmos spiceprefix=X w=30u l=1u ng=3 m=1}
 C {sg13g2_pr/rppd.sym} 890 -490 3 1 {name=RPY model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -380 0 0 {name=PY1 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -380 0 1 {name=PY2 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=MNAY model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 0 0 1 {name=MNBY model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
-C {sg13g2_pr/rppd.sym} 890 -130 3 1 {name=RNY model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 -180 0 0 {name=NY1 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -180 0 1 {name=NY2 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -560 0 1 {name=MPAX model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -560 0 0 {name=MPBX model=sg13_hv_pmos spiceprefix=X w=15u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -380 0 0 {name=PY1 model=sg13_hv_pmos spiceprefix=X w=100u l=2u ng=20 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -380 0 1 {name=PY2 model=sg13_hv_pmos spiceprefix=X w=100u l=2u ng=20 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=MNAY model=sg13_hv_nmos spiceprefix=X w=9u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 0 0 1 {name=MNBY model=sg13_hv_nmos spiceprefix=X w=9u l=1u ng=3 m=1}
+C {sg13g2_pr/rppd.sym} 890 -130 3 1 {name=RNY model=rppd spiceprefix=X w=0.5u l=33.5u m=1 b=0 body=vss value=17.4k}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 -180 0 0 {name=NY1 model=sg13_hv_nmos spiceprefix=X w=32u l=2u ng=8 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -180 0 1 {name=NY2 model=sg13_hv_nmos spiceprefix=X w=32u l=2u ng=8 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -560 0 1 {name=MPAX model=sg13_hv_pmos spiceprefix=X w=30u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -560 0 0 {name=MPBX model=sg13_hv_pmos spiceprefix=X w=30u l=1u ng=3 m=1}
 C {sg13g2_pr/rppd.sym} 1690 -490 1 0 {name=RPX model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -380 0 1 {name=PX1 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -380 0 0 {name=PX2 model=sg13_hv_pmos spiceprefix=X w=50u l=2u ng=10 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1940 0 0 1 {name=MNAX model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MNBX model=sg13_hv_nmos spiceprefix=X w=4.5u l=1u ng=3 m=1}
-C {sg13g2_pr/rppd.sym} 1690 -130 1 0 {name=RNX model=rppd spiceprefix=X w=0.5u l=30.5u m=1 b=0 body=vss value=15.8k}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1940 -180 0 1 {name=NX1 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -180 0 0 {name=NX2 model=sg13_hv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -560 0 0 {name=MPO model=sg13_hv_pmos spiceprefix=X w=200u l=1u ng=40 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 0 0 0 {name=MNO model=sg13_hv_nmos spiceprefix=X w=60u l=1u ng=40 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -380 0 1 {name=PX1 model=sg13_hv_pmos spiceprefix=X w=100u l=2u ng=20 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -380 0 0 {name=PX2 model=sg13_hv_pmos spiceprefix=X w=100u l=2u ng=20 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 0 0 1 {name=MNAX model=sg13_hv_nmos spiceprefix=X w=9u l=1u ng=3 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MNBX model=sg13_hv_nmos spiceprefix=X w=9u l=1u ng=3 m=1}
+C {sg13g2_pr/rppd.sym} 1690 -130 1 0 {name=RNX model=rppd spiceprefix=X w=0.5u l=33.5u m=1 b=0 body=vss value=17.4k}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 -180 0 1 {name=NX1 model=sg13_hv_nmos spiceprefix=X w=32u l=2u ng=8 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -180 0 0 {name=NX2 model=sg13_hv_nmos spiceprefix=X w=32u l=2u ng=8 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -560 0 0 {name=MPO model=sg13_hv_pmos spiceprefix=X w=400u l=1u ng=40 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 0 0 0 {name=MNO model=sg13_hv_nmos spiceprefix=X w=120u l=1u ng=40 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -180 0 0 {name=M13 model=sg13_hv_nmos spiceprefix=X w=36u l=0.5u ng=6 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2760 -180 0 1 {name=M14 model=sg13_hv_nmos spiceprefix=X w=36u l=0.5u ng=6 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -380 0 0 {name=M15 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -380 0 1 {name=M16 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2250 -280 1 0 {name=CC model=cap_cmim spiceprefix=X w=10u l=10u m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3390 0 0 0 {name=MTN model=sg13_hv_nmos spiceprefix=X w=12u l=1u ng=8 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3830 0 0 0 {name=MTP model=sg13_hv_nmos spiceprefix=X w=60u l=1u ng=40 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3390 0 0 0 {name=MTN model=sg13_hv_nmos spiceprefix=X w=24u l=1u ng=8 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3830 0 0 0 {name=MTP model=sg13_hv_nmos spiceprefix=X w=120u l=1u ng=40 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -180 0 0 {name=MN1 model=sg13_hv_nmos spiceprefix=X w=30u l=1u ng=6 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3520 -180 0 1 {name=MN2 model=sg13_hv_nmos spiceprefix=X w=30u l=1u ng=6 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3740 -180 0 1 {name=MP1 model=sg13_hv_nmos spiceprefix=X w=150u l=1u ng=30 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3960 -180 0 0 {name=MP2 model=sg13_hv_nmos spiceprefix=X w=150u l=1u ng=30 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -560 0 0 {name=PC1 model=sg13_hv_pmos spiceprefix=X w=120u l=1u ng=24 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3160 -560 0 0 {name=PC2 model=sg13_hv_pmos spiceprefix=X w=120u l=1u ng=24 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -560 0 0 {name=PC1 model=sg13_hv_pmos spiceprefix=X w=240u l=1u ng=24 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3160 -560 0 0 {name=PC2 model=sg13_hv_pmos spiceprefix=X w=240u l=1u ng=24 m=1}
 C {sg13g2_pr/rppd.sym} 3460 -370 2 0 {name=RD1 model=rppd spiceprefix=X w=0.5u l=155.2u m=1 b=0 body=vss value=80k}
 C {sg13g2_pr/rppd.sym} 3460 -450 2 0 {name=RD2 model=rppd spiceprefix=X w=0.5u l=38.8u m=1 b=0 body=vss value=20k}
 C {sg13g2_pr/rppd.sym} 3240 -390 2 1 {name=RLP model=rppd spiceprefix=X w=0.5u l=388u m=1 b=0 body=vss value=200k}

@@ -1,36 +1,36 @@
 # device table: kind, finger width (um), length (um), fingers, drain gate source
 set devices {
-  XMB   p 5   1   2   ib   ib  vdd
-  XMR   p 5   1   2   nr   ib  vdd
-  XMPAY p 5   1   3   spay ib  vdd
-  XMPBY p 5   1   3   spby ib  vdd
-  XMPAX p 5   1   3   spax ib  vdd
-  XMPBX p 5   1   3   spbx ib  vdd
-  XMPO  p 5   1   40  spo  ib  vdd
-  XPY1  p 5   2   10  vss  y   spay
-  XPY2  p 5   2   10  q    ref spby
-  XPX1  p 5   2   10  vss  xs  spax
-  XPX2  p 5   2   10  q    ref spbx
+  XMB   p 10  1   2   ib   ib  vdd
+  XMR   p 10  1   2   nr   ib  vdd
+  XMPAY p 10  1   3   spay ib  vdd
+  XMPBY p 10  1   3   spby ib  vdd
+  XMPAX p 10  1   3   spax ib  vdd
+  XMPBX p 10  1   3   spbx ib  vdd
+  XMPO  p 10  1   40  spo  ib  vdd
+  XPY1  p 5   2   20  vss  y   spay
+  XPY2  p 5   2   20  q    ref spby
+  XPX1  p 5   2   20  vss  xs  spax
+  XPX2  p 5   2   20  q    ref spbx
   XM15  p 6   0.5 10  x    q   spo
   XM16  p 6   0.5 10  z    ref spo
-  XMNR  n 1.5 1   2   nr   nr  vss
-  XMNAY n 1.5 1   3   snay nr  vss
-  XMNBY n 1.5 1   3   snby nr  vss
-  XMNAX n 1.5 1   3   snax nr  vss
-  XMNBX n 1.5 1   3   snbx nr  vss
-  XMNO  n 1.5 1   40  sno  nr  vss
-  XNY1  n 4   2   4   vdd  y   snay
-  XNY2  n 4   2   4   q    ref snby
-  XNX1  n 4   2   4   vdd  xs  snax
-  XNX2  n 4   2   4   q    ref snbx
+  XMNR  n 3   1   2   nr   nr  vss
+  XMNAY n 3   1   3   snay nr  vss
+  XMNBY n 3   1   3   snby nr  vss
+  XMNAX n 3   1   3   snax nr  vss
+  XMNBX n 3   1   3   snbx nr  vss
+  XMNO  n 3   1   40  sno  nr  vss
+  XNY1  n 4   2   8   vdd  y   snay
+  XNY2  n 4   2   8   q    ref snby
+  XNX1  n 4   2   8   vdd  xs  snax
+  XNX2  n 4   2   8   q    ref snbx
   XM13  n 6   0.5 6   x    q   sno
   XM14  n 6   0.5 6   z    ref sno
 }
 set soft_devices {
-  XPC1  p 5   1   24  ref  ib  vdd
-  XPC2  p 5   1   24  z    ib  vdd
-  XMTN  n 1.5 1   8   sn   nr  vss
-  XMTP  n 1.5 1   40  sp   nr  vss
+  XPC1  p 10  1   24  ref  ib  vdd
+  XPC2  p 10  1   24  z    ib  vdd
+  XMTN  n 3   1   8   sn   nr  vss
+  XMTP  n 3   1   40  sp   nr  vss
   XMN1  n 5   1   6   ref  z   sn
   XMN2  n 5   1   6   z    zlp sn
   XMP1  n 5   1   30  z    zh  sp
@@ -41,8 +41,8 @@ set soft_devices {
 set resistors {
   XRPY 30.5 2 spay spby
   XRPX 30.5 2 spax spbx
-  XRNY 30.5 2 snay snby
-  XRNX 30.5 2 snax snbx
+  XRNY 33.5 2 snay snby
+  XRNX 33.5 2 snax snbx
 }
 set soft_resistors {
   XRD1 155.2 8  z  zh
@@ -394,7 +394,7 @@ proc conveyor {cell soft} {
   # pmos: compressor loads, bias mirrors, input pairs and output pair
   if {$soft} {band p [list [list 32 [abba XPC1 XPC2]]]}
   band p [list [list 0 [concat [abba XMPAY XMPBY] [abba XMR XMB] [abba XMPAX XMPBX]]] [list 32 [rep XMPO]]]
-  band p [list [list 0 [abba XPY1 XPY2]] [list 68 [abba XM15 XM16]]]
+  band p [list [list 0 [abba XPY1 XPY2]] [list 120 [abba XM15 XM16]]]
   band p [list [list 0 [abba XPX1 XPX2]]]
 
   # resistors and the miller cap between the rows
@@ -402,7 +402,7 @@ proc conveyor {cell soft} {
   mim XCC $y
 
   # nmos: input pairs, output pair, bias mirrors, then the compressor
-  band n [list [list 30 [abba XNX1 XNX2]] [list 68 [abba XM13 XM14]]]
+  band n [list [list 30 [abba XNX1 XNX2]] [list 120 [abba XM13 XM14]]]
   band n [list [list 30 [abba XNY1 XNY2]]]
   band n [list [list 0 [concat [abba XMNAY XMNBY] [rep XMNR] [abba XMNAX XMNBX]]] [list 32 [rep XMNO]]]
   if {$soft} {
