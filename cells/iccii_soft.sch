@@ -274,7 +274,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -180 0 0 {name=M13 model=sg13_hv_nmos spicep
 C {sg13g2_pr/sg13_hv_nmos.sym} 2760 -180 0 1 {name=M14 model=sg13_hv_nmos spiceprefix=X w=36u l=0.5u ng=6 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -380 0 0 {name=M15 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -380 0 1 {name=M16 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
-C {sg13g2_pr/cap_cmim.sym} 2250 -280 1 0 {name=CC model=cap_cmim spiceprefix=X w=10u l=10u m=1}
+C {sg13g2_pr/cap_cmim.sym} 2250 -280 1 0 {name=CC model=cap_cmim spiceprefix=X w=12u l=12u m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3390 0 0 0 {name=MTN model=sg13_hv_nmos spiceprefix=X w=24u l=1u ng=8 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3830 0 0 0 {name=MTP model=sg13_hv_nmos spiceprefix=X w=120u l=1u ng=40 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -180 0 0 {name=MN1 model=sg13_hv_nmos spiceprefix=X w=30u l=1u ng=6 m=1}

@@ -52,7 +52,7 @@ set soft_resistors {
 
 # mim caps: side (um), top plate, bottom plate
 set caps {XCC {8 x q}}
-set soft_caps {XCC {10 x q} XCLP {41 zlp ref}}
+set soft_caps {XCC {12 x q} XCLP {41 zlp ref}}
 
 set ports {vdd vss y x xs z ref ib}
 
