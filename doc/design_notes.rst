@@ -791,3 +791,32 @@ The bench's ``.nodeset`` held every node at 1.65 V, half of the typical supply. 
 corner's own supply, and with ``mid`` set too, every operating point of that run converged by
 gmin stepping and read 46.1 degrees at slow, and the bench without the fault reads the same
 margins as before at tt, slow and fast.
+
+Headroom of the input stages at slow
+------------------------------------
+
+The input pairs are now 100 um (PMOS) and 32 um (NMOS) at L = 2 um, and every bias mirror has
+fingers twice as wide at the same finger count, so the tails carry the same current at a lower
+saturation voltage. At ss, 3.0 V and −40 C the PMOS tail keeps 0.41 V at rest (0.36 V before)
+and the NMOS tail 0.53 V (0.47 V), in a DC sweep of one ``iccii`` schematic. At ±0.6 V the
+tails still fall to 0.09 and 0.17 V, where the pairs also steer fully at the slow bias
+(21.5 uA a tail), so the target of saturated tails over ±0.6 V is not met.
+
+PMOS pairs in wells on their own sources gave 0.15 V more headroom but were not kept. The
+body effect of the NMOS pair's signal device bends its half of the stage, and the PMOS half
+bent the other way as long as its well sat on vdd. Without that balance the Y→X gain took a
+slope of about 5 %/V and read 2 to 3 % over ±0.45 V even at tt. For the same reason the
+NMOS degeneration is 17.4 kOhm, 10 % above the PMOS one: 0.9 and 1.0 times read 1.4 and 1.1 %
+at slow in the design deck, 1.1 times 0.8 %.
+
+On the drawn core the ``conveyor`` bench reads 1.12 % (``iccii``) and 1.14 % (``iccii_soft``)
+over ±0.45 V at slow, against 9.3 and 8.9 % before, and 0.26 and 0.02 % at tt and fast. The
+slow rows are still missed, at the edge of the swing where the pair steers.
+
+The wider pairs load the gain node, and ``corestab`` fell to 52.8 degrees at fast (cc_a at
+code 31). The Miller cap of ``iccii_soft`` is now 12 um square, which reads 55.4, 56.9 and
+56.2 degrees at fast, slow and tt. Both changes cost lag at 4 MHz. The ``mcloop`` bench at tt
+read the threshold at 14.6 before, 17.8 with the new stages and the old cap, and 21.8 with
+the 12 um cap, where the swing at code 0 ran to 966 mV at −26 % in frequency. At slow its
+operating point failed (timestep too small). The lead capacitors or the compensation must be
+retuned before the core can be used in the loop. Open.
