@@ -62,9 +62,11 @@ slow bias, above the
 T {400 uA} 2590 -25 0 0 0.2 0.2 {}
 T {z side} 2670 -405 0 1 0.2 0.2 {}
 T {z side} 2670 -205 0 1 0.2 0.2 {}
-T {CC 70 fF miller cap,
-follower crossover
-near 120 MHz} 2150 -110 0 0 0.2 0.2 {}
+T {CC 38 fF miller cap in series
+with RZ 49.7 kohm: the zero near
+80 MHz takes the x load pole, so
+the small cap keeps 57 degrees
+with a crossover near 40 MHz} 2150 -120 0 0 0.2 0.2 {}
 N -120 -640 2880 -640 {lab=vdd}
 N -120 80 2880 80 {lab=vss}
 N 140 -590 140 -640 {lab=vdd}
@@ -138,8 +140,6 @@ N 2180 -380 2180 -280 {lab=q}
 N 2180 -280 2180 -180 {lab=q}
 N 2180 -380 2280 -380 {lab=q}
 N 2180 -180 2280 -180 {lab=q}
-N 2180 -280 2220 -280 {lab=q}
-N 2280 -280 2320 -280 {lab=x}
 N 2320 -350 2320 -280 {lab=x}
 N 2320 -280 2320 -210 {lab=x}
 N 2320 -410 2320 -490 {lab=spo}
@@ -156,7 +156,12 @@ N 2520 -30 2520 -130 {lab=sno}
 N 2520 30 2520 80 {lab=vss}
 N 2740 -350 2740 -210 {lab=z}
 N 2740 -210 2960 -210 {lab=z}
-N 2320 -280 2960 -280 {lab=x}
+N 2320 -280 2400 -280 {lab=x}
+N 2400 -280 2960 -280 {lab=x}
+N 2180 -180 2180 40 {lab=q}
+N 2240 40 2270 40 {lab=xz}
+N 2330 40 2400 40 {lab=x}
+N 2400 40 2400 -280 {lab=x}
 C {iopin.sym} -120 -640 2 0 {name=p1 lab=vdd}
 C {iopin.sym} -120 80 2 0 {name=p2 lab=vss}
 C {ipin.sym} 520 -280 0 0 {name=p3 lab=y}
@@ -194,7 +199,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -180 0 0 {name=M13 model=sg13_hv_nmos spicep
 C {sg13g2_pr/sg13_hv_nmos.sym} 2760 -180 0 1 {name=M14 model=sg13_hv_nmos spiceprefix=X w=36u l=0.5u ng=6 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -380 0 0 {name=M15 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -380 0 1 {name=M16 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
-C {sg13g2_pr/cap_cmim.sym} 2250 -280 1 0 {name=CC model=cap_cmim spiceprefix=X w=8u l=8u m=1}
+C {sg13g2_pr/cap_cmim.sym} 2210 40 1 0 {name=CC model=cap_cmim spiceprefix=X w=5u l=5u m=1}
+C {lab_wire.sym} 2255 40 0 0 {name=w12 lab=xz}
+C {sg13g2_pr/rppd.sym} 2300 40 1 0 {name=RZ model=rppd spiceprefix=X w=0.5u l=96u m=1 b=0 body=vss value=49.7k}
 C {lab_pin.sym} 140 -560 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 300 -560 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 300 0 0 1 {name=l3 lab=vss}

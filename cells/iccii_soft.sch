@@ -63,10 +63,11 @@ slow bias, above the
 T {400 uA} 2590 -25 0 0 0.2 0.2 {}
 T {z side} 2670 -405 0 1 0.2 0.2 {}
 T {z side} 2670 -205 0 1 0.2 0.2 {}
-T {CC 110 fF miller cap, the
-ladder at code 31 loads
-xa least, and 70 fF
-left 52 degrees there} 2150 -110 0 0 0.2 0.2 {}
+T {CC 123 fF miller cap in series
+with RZ 24.9 kohm: the zero near
+50 MHz takes the pole of xa, whose
+ladder and ca load it most, so cc_a
+keeps 57 degrees at code 31} 2150 -120 0 0 0.2 0.2 {}
 T {compressor} 3050 -710 0 0 0.4 0.4 {}
 T {pair n gives -gm/2 and pair p, five units of pair n on a fifth of
 the swing, +gm/2, so only device ratios set the cancellation. pair n
@@ -174,8 +175,6 @@ N 2180 -380 2180 -280 {lab=q}
 N 2180 -280 2180 -180 {lab=q}
 N 2180 -380 2280 -380 {lab=q}
 N 2180 -180 2280 -180 {lab=q}
-N 2180 -280 2220 -280 {lab=q}
-N 2280 -280 2320 -280 {lab=x}
 N 2320 -350 2320 -280 {lab=x}
 N 2320 -280 2320 -210 {lab=x}
 N 2320 -410 2320 -490 {lab=spo}
@@ -196,7 +195,12 @@ N 2740 -320 2900 -320 {lab=z}
 N 2900 -320 2900 -360 {lab=z}
 N 2900 -360 2960 -360 {lab=z}
 N 2900 -320 3180 -320 {lab=z}
-N 2320 -280 2960 -280 {lab=x}
+N 2320 -280 2400 -280 {lab=x}
+N 2400 -280 2960 -280 {lab=x}
+N 2180 -180 2180 40 {lab=q}
+N 2240 40 2270 40 {lab=xz}
+N 2330 40 2400 40 {lab=x}
+N 2400 40 2400 -280 {lab=x}
 N 3180 -320 3240 -320 {lab=z}
 N 3240 -320 3260 -320 {lab=z}
 N 3260 -320 3460 -320 {lab=z}
@@ -274,7 +278,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -180 0 0 {name=M13 model=sg13_hv_nmos spicep
 C {sg13g2_pr/sg13_hv_nmos.sym} 2760 -180 0 1 {name=M14 model=sg13_hv_nmos spiceprefix=X w=36u l=0.5u ng=6 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -380 0 0 {name=M15 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -380 0 1 {name=M16 model=sg13_hv_pmos spiceprefix=X w=60u l=0.5u ng=10 m=1}
-C {sg13g2_pr/cap_cmim.sym} 2250 -280 1 0 {name=CC model=cap_cmim spiceprefix=X w=12u l=12u m=1}
+C {sg13g2_pr/cap_cmim.sym} 2210 40 1 0 {name=CC model=cap_cmim spiceprefix=X w=9u l=9u m=1}
+C {lab_wire.sym} 2255 40 0 0 {name=w17 lab=xz}
+C {sg13g2_pr/rppd.sym} 2300 40 1 0 {name=RZ model=rppd spiceprefix=X w=0.5u l=48u m=1 b=0 body=vss value=24.9k}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3390 0 0 0 {name=MTN model=sg13_hv_nmos spiceprefix=X w=24u l=1u ng=8 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3830 0 0 0 {name=MTP model=sg13_hv_nmos spiceprefix=X w=120u l=1u ng=40 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -180 0 0 {name=MN1 model=sg13_hv_nmos spiceprefix=X w=30u l=1u ng=6 m=1}

@@ -44,15 +44,19 @@ set resistors {
   XRNY 33.5 2 snay snby
   XRNX 33.5 2 snax snbx
 }
+set plain_resistors {
+  XRZ  96   6  x  xz
+}
 set soft_resistors {
+  XRZ  48   4  x  xz
   XRD1 155.2 8  z  zh
   XRD2 38.8  2  zh zlp
   XRLP 388   16 z  zlp
 }
 
 # mim caps: side (um), top plate, bottom plate
-set caps {XCC {8 x q}}
-set soft_caps {XCC {12 x q} XCLP {41 zlp ref}}
+set caps {XCC {5 xz q}}
+set soft_caps {XCC {9 xz q} XCLP {41 zlp ref}}
 
 set ports {vdd vss y x xs z ref ib}
 
@@ -373,7 +377,7 @@ proc spines {extra} {
 }
 
 proc conveyor {cell soft} {
-  global devices soft_devices resistors soft_resistors caps soft_caps table top routes spine ports pins capsize
+  global devices soft_devices resistors plain_resistors soft_resistors caps soft_caps table top routes spine ports pins capsize
   set table {}
   set list $devices
   set res $resistors
@@ -382,6 +386,8 @@ proc conveyor {cell soft} {
     lappend list {*}$soft_devices
     lappend res {*}$soft_resistors
     set capsize [dict merge $caps $soft_caps]
+  } else {
+    lappend res {*}$plain_resistors
   }
   foreach {name kind w l nf d g s} $list {
     dict set table $name [dict create kind $kind w $w l $l nf $nf d $d g $g s $s]
@@ -428,7 +434,7 @@ proc conveyor {cell soft} {
 set spine {
   vdd -1.5 vss -2.5
   spay 2 spby 3 spax 4 spbx 5 snay 6 snby 7 snax 8 snbx 9
-  ib 20 nr 21 y 30 xs 31 ref 33 q 64.5 x 76 spo 80 sno 80 z 84
+  ib 20 nr 21 y 30 xs 31 ref 33 q 64.5 xz 70 x 76 spo 80 sno 80 z 84
   sn 12 sp 45 zh 72 zlp 88
 }
 # start from an empty folder, as stale .mag files would be read back
