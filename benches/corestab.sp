@@ -30,7 +30,7 @@ xcl xls mid cap_cmim w=51.6u l=51.6u m=1
 xr2 v2 mid 0 rppd w=2u l=15.16u m=1 b=0
 xr3 xc mid 0 rppd w=2u l=15.16u m=1 b=0
 xrls3 xc xls3 0 rppd w=2u l=7.5u m=1 b=0
-xcl3 xls3 mid cap_cmim w=28.5u l=28.5u m=1
+xcl3 xls3 mid cap_cmim w=13.8u l=13.8u m=1
 
 * r4 ladder, its conducting path only: the fixed part, five switches on and,
 * at code 31, the units of all five bits. The switches are the ladder's own

@@ -3,13 +3,12 @@
 .subckt oscillator_network vdd vss mid tap v1 v2 xa xb xc run runb d0 d1 d2 d3 d4
 
 * r1 and r3 with their lead caps: the followers of cc_a, cc_b and cc_c lag
-* about 5 to 6 degrees each at w0, which adds excess gain. the phase of v1
-* against v2 is set by the v2 to v1 path alone, so cl = 4 pF on r1 cancels
-* the lags of cc_a and cc_b there (quadrature within 0.3 degrees at tt).
-* cl3 = 1.2 pF on r3 then leaves th near 15 at tt on the drawn conveyors,
-* whose wiring adds about 4 codes over their schematics. more lead lowers th
-* at every corner, about 0.6 codes a 0.1 pF; less lead raises the code 0
-* swing past 460 mV.
+* about 7, 4 and 4 degrees at w0 on the drawn conveyors, which adds excess
+* gain. the phase of v1 against v2 is set by the v2 to v1 path alone, so
+* cl = 4 pF on r1 cancels most of the lags of cc_a and cc_b there (v1 ahead
+* by 88.6 degrees at tt). cl3 = 0.29 pF on r3 then leaves th near 14.4 at
+* tt. more lead lowers th at every corner, about 0.56 codes a 0.1 pF; less
+* lead raises the code 0 swing, which is 488 mV at fast already.
 * rls and rls3 = 1 kohm keep the caps off the x nodes above 30 MHz, so the
 * followers keep their phase margin (cc_b: 50 degrees without, 69 with)
 xr1 xb mid vss rppd w=2u l=15.16u m=1 b=0
@@ -17,7 +16,7 @@ xcl xls mid cap_cmim w=51.6u l=51.6u m=1
 xrls xb xls vss rppd w=2u l=7.5u m=1 b=0
 xr2 v2 mid vss rppd w=2u l=15.16u m=1 b=0
 xr3 xc mid vss rppd w=2u l=15.16u m=1 b=0
-xcl3 xls3 mid cap_cmim w=28.5u l=28.5u m=1
+xcl3 xls3 mid cap_cmim w=13.8u l=13.8u m=1
 xrls3 xc xls3 vss rppd w=2u l=7.5u m=1 b=0
 
 * r4 trim ladder, with its lead cap: the follower lag of cc_a (4.2 ns) in
