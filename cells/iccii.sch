@@ -62,11 +62,10 @@ slow bias, above the
 T {400 uA} 2590 -25 0 0 0.2 0.2 {}
 T {z side} 2670 -405 0 1 0.2 0.2 {}
 T {z side} 2670 -205 0 1 0.2 0.2 {}
-T {CC 38 fF miller cap in series
-with RZ 49.7 kohm: the zero near
-80 MHz takes the x load pole, so
-the small cap keeps 57 degrees
-with a crossover near 40 MHz} 2150 -120 0 0 0.2 0.2 {}
+T {CC 38 fF miller cap over RZ 49.7 kohm:
+the zero near 84 MHz takes the pole
+of x, so the small cap keeps 60
+degrees and lags 3.8 degrees at w0} 2150 -120 0 0 0.2 0.2 {}
 N -120 -640 2880 -640 {lab=vdd}
 N -120 80 2880 80 {lab=vss}
 N 140 -590 140 -640 {lab=vdd}

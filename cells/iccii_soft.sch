@@ -63,11 +63,10 @@ slow bias, above the
 T {400 uA} 2590 -25 0 0 0.2 0.2 {}
 T {z side} 2670 -405 0 1 0.2 0.2 {}
 T {z side} 2670 -205 0 1 0.2 0.2 {}
-T {CC 123 fF miller cap in series
-with RZ 24.9 kohm: the zero near
-50 MHz takes the pole of xa, whose
-ladder and ca load it most, so cc_a
-keeps 57 degrees at code 31} 2150 -120 0 0 0.2 0.2 {}
+T {CC 123 fF miller cap over RZ 24.9 kohm:
+the zero near 52 MHz takes the pole
+of xa, which the ladder and ca load
+most; 58 degrees at code 31, fast} 2150 -120 0 0 0.2 0.2 {}
 T {compressor} 3050 -710 0 0 0.4 0.4 {}
 T {pair n gives -gm/2 and pair p, five units of pair n on a fifth of
 the swing, +gm/2, so only device ratios set the cancellation. pair n

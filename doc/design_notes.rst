@@ -814,12 +814,78 @@ over ±0.45 V at slow, against 9.3 and 8.9 % before, and 0.26 and 0.02 % at tt a
 slow rows are still missed, at the edge of the swing where the pair steers.
 
 The wider pairs load the gain node, and ``corestab`` fell to 52.8 degrees at fast (cc_a at
-code 31). The Miller cap of ``iccii_soft`` is now 12 um square, which reads 55.4, 56.9 and
-56.2 degrees at fast, slow and tt. Both changes cost lag at 4 MHz. The ``mcloop`` bench at tt
-read the threshold at 14.6 before, 17.8 with the new stages and the old cap, and 21.8 with
-the 12 um cap, where the swing at code 0 ran to 966 mV at −26 % in frequency. At slow its
-operating point failed (timestep too small). The lead capacitors or the compensation must be
-retuned before the core can be used in the loop. Open.
+code 31) with the 10 um Miller cap of ``iccii_soft``. A 12 um cap gave 55.4 degrees back, but
+the ``mcloop`` bench at tt then read the threshold at 21.8 (14.6 before the new stages, 17.8
+with them and the old cap), where the swing at code 0 ran to 966 mV at −26 % in frequency.
+Both conveyors now take a nulling resistor in the Miller path (see "Nulling resistor in the
+Miller path"), and the lead capacitor beside R3 was retuned on that core.
+
+Nulling resistor in the Miller path
+-----------------------------------
+
+The follower's lag at w0 is close to w0 over the unity-gain frequency of its loop, which the
+Miller cap sets. A resistor in series with the cap adds a zero to the loop, but the same zero
+appears in the follower's closed-loop gain and cancels there, so the resistor buys phase
+margin and leaves the lag as it was. The cap must shrink for the lag to fall, and the resistor
+holds the margin. In a design deck of the extracted core with the loads of ``corestab`` and
+each Y driven from a source (not kept), the lag of cc_a at fast read 5.40 degrees with an
+8 um cap for every resistor from 0 to 33 kOhm.
+
+The zero has to sit near the crossover. With the 8 um cap in ``iccii_soft``, 2 to 8 kOhm
+moved the margin of cc_a at code 31 and fast by less than 2.5 degrees, 33 kOhm took it from
+48.6 to 55.4 degrees, and 66 kOhm lost it again (49.4), as the resistor's pole with the gain
+node's capacitance came down. The cells now carry:
+
+========== ============== ========================= ==========================
+Cell       Miller cap     Nulling resistor (rppd)    Zero
+========== ============== ========================= ==========================
+iccii      5 um (38 fF)   0.5 × 96 um (49.7 kOhm)    near 84 MHz
+iccii_soft 9 um (123 fF)  0.5 × 48 um (24.9 kOhm)    near 52 MHz
+========== ============== ========================= ==========================
+
+``signoff run signoff/core.toml`` reads ``corestab.pm_min_deg`` at 59.4, 60.7 and 58.1 degrees
+at tt, slow and fast (56.2, 56.9 and 55.4 with the 12 um cap alone), each time cc_a at code 31.
+The lags at w0 in the design deck at tt fell from 9.82 to 6.98 degrees (cc_a) and from 5.5 to
+3.8 degrees (cc_b and cc_c), so the three sum to 14.6 degrees in place of 20.8 at tt, 16.8 in
+place of 24.5 at slow and 12.6 in place of 17.6 at fast. A 4 um cap in ``iccii`` lags only
+0.3 degrees less and left cc_c at 55.1 degrees at fast, so it was not taken. The ``stab`` bench
+reads 66.2, 62.7 and 74.0 degrees for cc_a, cc_b and cc_c at tt, 67.2, 63.5 and 75.0 at slow,
+and 65.1, 61.8 and 73.3 at fast, and the planted open lead resistor still reads 38.6 and 38.3
+degrees for cc_b at tt and slow.
+
+Lead capacitor on the compensated conveyors
+-------------------------------------------
+
+With less lag the threshold fell by about 12 codes. With Cl3 still 1.2 pF, the ``mc`` bench
+without mismatch read 9.30, 7.20 and 10.76 at tt, slow and fast, a code-0 swing of 200 mV at
+slow and a calibrated code of −0.03 there. Cl3 is now 13.8 um square (0.29 pF), which reads:
+
+================================ ======= ======= =======
+Figure (``mc``, no mismatch)     tt      slow    fast
+================================ ======= ======= =======
+th_code                          14.35   12.29   15.64
+amp_code0_mv                     368     269     488
+f_code0_err_pct                  −2.46   −1.29   −3.20
+cal_code                         10.1    5.47    13.0
+================================ ======= ======= =======
+
+A 0.40 pF cap read 13.75 at tt, so the threshold moves about 0.56 codes a 0.1 pF. Cl beside R1
+stays at 4 pF. In the decaying swing after the code step (``mc`` waveform, 22 to 30 us), v1
+leads v2 by 88.6, 88.8 and 88.3 degrees at tt, slow and fast, against 88.3, 88.6 and 88.0 with
+Cl3 at 1.2 pF. More lead beside R1 would centre that, but it would also lower the threshold,
+and only 0.29 pF is left beside R3 to take back.
+
+The code-0 swing at fast stays above the 460 mV of the architecture. It rises about 23 mV a
+code there, so 460 mV needs the threshold near 14.4 at fast. The lead caps shift every corner
+alike, which would put tt near 13.1 and slow near 11. Open.
+
+Segments of a drawn resistor
+----------------------------
+
+The layout script joins a resistor's segments alternately at top and bottom and takes both
+ends from the bottom, so every resistor needs an even number of segments. The first drawing
+of the nulling resistor of ``iccii_soft`` in three segments left one end on the top, and lvs
+failed (9 rppd in the layout against 8). It now has four segments of 12 um.
 
 Operating points from the seed's resting state
 ----------------------------------------------
