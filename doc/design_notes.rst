@@ -879,6 +879,14 @@ The code-0 swing at fast stays above the 460 mV of the architecture. It rises ab
 code there, so 460 mV needs the threshold near 14.4 at fast. The lead caps shift every corner
 alike, which would put tt near 13.1 and slow near 11. Open.
 
+Over the 20 mismatch seeds at slow, every seed started and read its threshold, from 9.56 to
+14.24 (seeds 11 and 12 below the 10 of the range), and the calibrated margin was 3.33 codes or
+more. Two seeds, 11 and 18, still ran at code 0 in the large state, with 648 and 682 mV at
+−21.7 and −21.0 % in frequency, where six of 20 did on the former conveyors. On both, the mean
+of v2 sat 46 to 64 mV below ``mid`` while the swing grew and about 145 mV below once it had
+run away, the mechanism of "Large low-frequency state at slow". The other 18 seeds held 241 to
+313 mV at code 0, within −2.2 % in frequency. Open.
+
 Segments of a drawn resistor
 ----------------------------
 
