@@ -1,36 +1,36 @@
 # device table: kind, finger width (um), length (um), fingers, drain gate source
 set devices {
-  XMB   p 5   1   2   ib   ib  vdd
-  XMR   p 5   1   2   nr   ib  vdd
-  XMPAY p 5   1   3   spay ib  vdd
-  XMPBY p 5   1   3   spby ib  vdd
-  XMPAX p 5   1   3   spax ib  vdd
-  XMPBX p 5   1   3   spbx ib  vdd
-  XMPO  p 5   1   40  spo  ib  vdd
-  XPY1  p 5   2   10  vss  y   spay
-  XPY2  p 5   2   10  q    ref spby
-  XPX1  p 5   2   10  vss  xs  spax
-  XPX2  p 5   2   10  q    ref spbx
+  XMB   p 10  1   2   ib   ib  vdd
+  XMR   p 10  1   2   nr   ib  vdd
+  XMPAY p 10  1   3   spay ib  vdd
+  XMPBY p 10  1   3   spby ib  vdd
+  XMPAX p 10  1   3   spax ib  vdd
+  XMPBX p 10  1   3   spbx ib  vdd
+  XMPO  p 10  1   40  spo  ib  vdd
+  XPY1  p 5   2   20  vss  y   spay
+  XPY2  p 5   2   20  q    ref spby
+  XPX1  p 5   2   20  vss  xs  spax
+  XPX2  p 5   2   20  q    ref spbx
   XM15  p 6   0.5 10  x    q   spo
   XM16  p 6   0.5 10  z    ref spo
-  XMNR  n 1.5 1   2   nr   nr  vss
-  XMNAY n 1.5 1   3   snay nr  vss
-  XMNBY n 1.5 1   3   snby nr  vss
-  XMNAX n 1.5 1   3   snax nr  vss
-  XMNBX n 1.5 1   3   snbx nr  vss
-  XMNO  n 1.5 1   40  sno  nr  vss
-  XNY1  n 4   2   4   vdd  y   snay
-  XNY2  n 4   2   4   q    ref snby
-  XNX1  n 4   2   4   vdd  xs  snax
-  XNX2  n 4   2   4   q    ref snbx
+  XMNR  n 3   1   2   nr   nr  vss
+  XMNAY n 3   1   3   snay nr  vss
+  XMNBY n 3   1   3   snby nr  vss
+  XMNAX n 3   1   3   snax nr  vss
+  XMNBX n 3   1   3   snbx nr  vss
+  XMNO  n 3   1   40  sno  nr  vss
+  XNY1  n 4   2   8   vdd  y   snay
+  XNY2  n 4   2   8   q    ref snby
+  XNX1  n 4   2   8   vdd  xs  snax
+  XNX2  n 4   2   8   q    ref snbx
   XM13  n 6   0.5 6   x    q   sno
   XM14  n 6   0.5 6   z    ref sno
 }
 set soft_devices {
-  XPC1  p 5   1   24  ref  ib  vdd
-  XPC2  p 5   1   24  z    ib  vdd
-  XMTN  n 1.5 1   8   sn   nr  vss
-  XMTP  n 1.5 1   40  sp   nr  vss
+  XPC1  p 10  1   24  ref  ib  vdd
+  XPC2  p 10  1   24  z    ib  vdd
+  XMTN  n 3   1   8   sn   nr  vss
+  XMTP  n 3   1   40  sp   nr  vss
   XMN1  n 5   1   6   ref  z   sn
   XMN2  n 5   1   6   z    zlp sn
   XMP1  n 5   1   30  z    zh  sp
@@ -41,18 +41,22 @@ set soft_devices {
 set resistors {
   XRPY 30.5 2 spay spby
   XRPX 30.5 2 spax spbx
-  XRNY 30.5 2 snay snby
-  XRNX 30.5 2 snax snbx
+  XRNY 33.5 2 snay snby
+  XRNX 33.5 2 snax snbx
+}
+set plain_resistors {
+  XRZ  96   6  x  xz
 }
 set soft_resistors {
+  XRZ  48   4  x  xz
   XRD1 155.2 8  z  zh
   XRD2 38.8  2  zh zlp
   XRLP 388   16 z  zlp
 }
 
 # mim caps: side (um), top plate, bottom plate
-set caps {XCC {8 x q}}
-set soft_caps {XCC {10 x q} XCLP {41 zlp ref}}
+set caps {XCC {5 xz q}}
+set soft_caps {XCC {9 xz q} XCLP {41 zlp ref}}
 
 set ports {vdd vss y x xs z ref ib}
 
@@ -373,7 +377,7 @@ proc spines {extra} {
 }
 
 proc conveyor {cell soft} {
-  global devices soft_devices resistors soft_resistors caps soft_caps table top routes spine ports pins capsize
+  global devices soft_devices resistors plain_resistors soft_resistors caps soft_caps table top routes spine ports pins capsize
   set table {}
   set list $devices
   set res $resistors
@@ -382,6 +386,8 @@ proc conveyor {cell soft} {
     lappend list {*}$soft_devices
     lappend res {*}$soft_resistors
     set capsize [dict merge $caps $soft_caps]
+  } else {
+    lappend res {*}$plain_resistors
   }
   foreach {name kind w l nf d g s} $list {
     dict set table $name [dict create kind $kind w $w l $l nf $nf d $d g $g s $s]
@@ -394,7 +400,7 @@ proc conveyor {cell soft} {
   # pmos: compressor loads, bias mirrors, input pairs and output pair
   if {$soft} {band p [list [list 32 [abba XPC1 XPC2]]]}
   band p [list [list 0 [concat [abba XMPAY XMPBY] [abba XMR XMB] [abba XMPAX XMPBX]]] [list 32 [rep XMPO]]]
-  band p [list [list 0 [abba XPY1 XPY2]] [list 68 [abba XM15 XM16]]]
+  band p [list [list 0 [abba XPY1 XPY2]] [list 120 [abba XM15 XM16]]]
   band p [list [list 0 [abba XPX1 XPX2]]]
 
   # resistors and the miller cap between the rows
@@ -402,7 +408,7 @@ proc conveyor {cell soft} {
   mim XCC $y
 
   # nmos: input pairs, output pair, bias mirrors, then the compressor
-  band n [list [list 30 [abba XNX1 XNX2]] [list 68 [abba XM13 XM14]]]
+  band n [list [list 30 [abba XNX1 XNX2]] [list 120 [abba XM13 XM14]]]
   band n [list [list 30 [abba XNY1 XNY2]]]
   band n [list [list 0 [concat [abba XMNAY XMNBY] [rep XMNR] [abba XMNAX XMNBX]]] [list 32 [rep XMNO]]]
   if {$soft} {
@@ -428,7 +434,7 @@ proc conveyor {cell soft} {
 set spine {
   vdd -1.5 vss -2.5
   spay 2 spby 3 spax 4 spbx 5 snay 6 snby 7 snax 8 snbx 9
-  ib 20 nr 21 y 30 xs 31 ref 33 q 64.5 x 76 spo 80 sno 80 z 84
+  ib 20 nr 21 y 30 xs 31 ref 33 q 64.5 xz 70 x 76 spo 80 sno 80 z 84
   sn 12 sp 45 zh 72 zlp 88
 }
 # start from an empty folder, as stale .mag files would be read back
