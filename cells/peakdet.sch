@@ -13,10 +13,13 @@ T {peak hold and dump} 350 -280 0 0 0.35 0.35 {}
 T {mean of v2} 910 -530 0 0 0.35 0.35 {}
 T {replica} 1330 -280 0 0 0.35 0.35 {}
 T {bias mirror} 110 -70 0 0 0.35 0.35 {}
-T {follower on v2, small
-to keep the v2 load
-near 10 fF} 460 -290 0 0 0.2 0.2 {}
-T {hold droop, 0.2 uA} 640 90 0 0 0.2 0.2 {}
+T {follower on v2, 36 um2,
+its offset against M3
+reads about 1:1 in swing
+(1.65 mV sigma); the gate
+adds 40 fF to v2} 460 -290 0 0 0.2 0.2 {}
+T {hold droop, 0.2 uA,
+90 um2 against M5} 640 90 0 0 0.2 0.2 {}
 T {200 kOhm into 1.5 pF and the
 comparator's 1.9 pF: pk is the
 mean of the hold's sawtooth, so
@@ -142,8 +145,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=M1
-l=1u
-w=4u
+l=3u
+w=12u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -164,8 +167,8 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 840 -30 1 1 {name=l21 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 60 0 0 {name=M4
-l=10u
-w=1u
+l=30u
+w=3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -202,16 +205,16 @@ l=36.5u
 m=1
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -200 0 0 {name=M3
-l=1u
-w=4u
+l=3u
+w=12u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 60 0 0 {name=M5
-l=10u
-w=2u
+l=30u
+w=6u
 ng=2
 m=1
 model=sg13_hv_nmos

@@ -37,7 +37,7 @@ matches M25} 1910 -250 0 0 0.2 0.2 {}
 T {samples pk, small
 for low injection} 2240 -285 0 0 0.2 0.2 {}
 T {trim, scales vref to the
-detector's gain at 200 mV, 0.64} 2420 -185 0 0 0.2 0.2 {}
+detector's gain at 200 mV, 0.62} 2420 -185 0 0 0.2 0.2 {}
 T {sampling cap, 1 pF} 2760 -340 0 0 0.2 0.2 {}
 T {bottom plate to vss,
 opens after the top plate} 2660 -80 0 0 0.2 0.2 {}
@@ -422,8 +422,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2780 -140 0 0 {name=M27 model=sg13_hv_nmos spicep
 C {sg13g2_pr/sg13_hv_nmos.sym} 2980 -140 0 0 {name=M28 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u m=1 ng=1}
 C {sg13g2_pr/cap_cmim.sym} 2730 -270 0 0 {name=C1 model=cap_cmim spiceprefix=X w=26u l=26u m=1}
 C {sg13g2_pr/cap_cmim.sym} 2300 90 0 0 {name=C2 model=cap_cmim spiceprefix=X w=26u l=26u m=1}
-C {sg13g2_pr/cap_cmim.sym} 2590 -270 0 0 {name=C3 model=cap_cmim spiceprefix=X w=20.2u l=20.2u m=1}
-C {sg13g2_pr/cap_cmim.sym} 2440 90 0 0 {name=C4 model=cap_cmim spiceprefix=X w=20.2u l=20.2u m=1}
+C {sg13g2_pr/cap_cmim.sym} 2590 -270 0 0 {name=C3 model=cap_cmim spiceprefix=X w=21.1u l=21.1u m=1}
+C {sg13g2_pr/cap_cmim.sym} 2440 90 0 0 {name=C4 model=cap_cmim spiceprefix=X w=21.1u l=21.1u m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3580 -160 0 0 {name=M30 model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u m=1 ng=2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3480 -40 0 0 {name=M31 model=sg13_hv_pmos spiceprefix=X w=8u l=1u m=1 ng=2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3720 -40 0 1 {name=M32 model=sg13_hv_pmos spiceprefix=X w=8u l=1u m=1 ng=2}
