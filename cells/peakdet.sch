@@ -19,7 +19,9 @@ reads about 1:1 in swing
 (1.65 mV sigma); the gate
 adds 40 fF to v2} 460 -290 0 0 0.2 0.2 {}
 T {hold droop, 0.2 uA,
-90 um2 against M5} 640 90 0 0 0.2 0.2 {}
+3/30 um keeps its share
+of the reading's offset
+against M5 below 1 mV} 640 90 0 0 0.2 0.2 {}
 T {200 kOhm into 1.5 pF and the
 comparator's 1.9 pF: pk is the
 mean of the hold's sawtooth, so
