@@ -791,3 +791,196 @@ The bench's ``.nodeset`` held every node at 1.65 V, half of the typical supply. 
 corner's own supply, and with ``mid`` set too, every operating point of that run converged by
 gmin stepping and read 46.1 degrees at slow, and the bench without the fault reads the same
 margins as before at tt, slow and fast.
+
+Follower offset over mismatch
+-----------------------------
+
+Over the mismatch seeds at slow the detector's error reached −20.1 mV (``mcloop``), against
+±10 mV. The kit gives sg13_hv_nmos a threshold sigma of 7 mV·um over the root of the gate area,
+so XM1 and XM3 at 4/1 um differ by 4.9 mV (one sigma). The body effect scales that offset by 1/n
+on its way to the hold, and it scales the reading's slope against the swing by the same 1/n, so
+the offset enters the swing almost one for one. The sinks matter less: with XM4 and XM5 three
+times wider and longer, no seed's reading moved by more than 1.9 mV.
+
+The followers are now 12/3 um, XM4 is 3/30 um and XM5 two fingers of 3/30 um. Every W/L is the
+same as before, so the currents, the crest-current density of the replica and its 0.4 uA at 0.6
+of the crest current stay. The figures below come from a detector-only deck at slow: v2 is a
+3.98 MHz sine around ``mid`` through 1 kOhm and 20 pF, ``ibias`` comes from a 10 uA source, the
+comparator is held in reset, and the reading is averaged over 16 periods of a settled 299 mV
+swing. Each seed's error is its reading, mapped to a swing through the same deck without
+mismatch, less its measured swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Followers, sinks
+     - Error over 20 seeds
+     - Sigma
+     - Reading at 299 mV
+     - Slope
+     - Load on v2
+   * - 4/1 um, 1/10 and 2/10 um
+     - −10.3 to +9.3 mV
+     - 5.7 mV
+     - 203.2 mV
+     - 0.738
+     - 57 fF, 0.37 % of 1/R2
+   * - 12/3 um, 3/30 and 6/30 um
+     - −3.5 to +3.1 mV
+     - 1.9 mV
+     - 196.4 mV
+     - 0.718
+     - 94 fF, 0.37 % of 1/R2
+
+The added 37 fF is the gate of XM1. About 50 fF of the rest is the end of R1, and the
+conductance is R1 alone. On the 20 pF of C2 the increase moves the frequency by about −0.1 %.
+The reading's spread between tt, slow and fast at a 200 mV swing fell from 2.1 to 1.1 mV.
+
+The longer channels lower the reading at 200 mV by about 4 mV, which raised the ``peakdet``
+threshold by 5 to 7 mV. The comparator's trim capacitors C3 and C4 are now 21.1 um square in
+place of 20.2 um, which scales vref by 0.62 in place of 0.64.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - ``peakdet`` threshold error, before
+     - +3.25 mV
+     - +1.25 mV
+     - +3.25 mV
+   * - ``peakdet`` threshold error, new followers, old trim
+     - +9.25 mV
+     - +8.25 mV
+     - +8.25 mV
+   * - ``peakdet`` threshold error, new trim
+     - +3.25 mV
+     - +2.25 mV
+     - +3.25 mV
+   * - ``peakdet`` offset shift, new trim
+     - 1.0 mV
+     - 1.0 mV
+     - 2.0 mV
+   * - ``peakreal`` threshold error, new trim
+     - +0.69 mV
+     - −0.31 mV
+     - +0.89 mV
+
+The ``cal`` run at tt on the drawn core then reads code 9, 203.1 mV, a frequency error of
+−3.17 %, −51.96 dBc and a quadrature error of 1.66 degrees, with done at 178 us.
+
+Detector reading in the code-0 window
+-------------------------------------
+
+The ``mcloop`` bench reads the detector between 11 and 15 us, 8 to 12 us after en, and the
+reading there has not settled. Without mismatch at slow it falls from 261 mV in the first
+microsecond of the window to 220 mV in the last, while the swing holds at 298.6 mV. A fit of a decaying exponential to the period means
+gives a time constant of 3.4 to 3.7 us, which is the slower pole of the replica's two 500 kOhm
+and 2 pF sections with the wcs resistors, and an excess of 62 to 99 mV at 11 us. The excess is
+larger on seeds with a smaller swing, so across seeds the reading in the window rises only
+about 0.65 mV a mV, against the detector's own 0.72. The old constants of the post (0.655)
+came from such a fit.
+
+Over the 20 seeds at slow with the new followers, 14 sat in the normal state and were read,
+five (10, 13, 14, 16 and 17) ran in the large state at 630 to 658 mV, and seed 19 had not
+finished its operating points. Each error below maps the reading with the constants given at
+the end of this entry. In the window the errors spread from −17.5 to +9.4 mV. Taken from the
+settled end of each fit they lie within −4.8 to +2.6 mV, which is the detector's own part and
+agrees with the detector-only deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Swing
+     - Mean of v2 from ``mid``
+     - Error in the window
+     - Error settled
+   * - 1
+     - 260.4 mV
+     - +15.1 mV
+     - +6.0 mV
+     - −1.1 mV
+   * - 2
+     - 240.8 mV
+     - +97.9 mV
+     - +6.6 mV
+     - +2.6 mV
+   * - 3
+     - 332.8 mV
+     - −26.7 mV
+     - −3.4 mV
+     - +0.2 mV
+   * - 4
+     - 261.4 mV
+     - −14.0 mV
+     - −3.9 mV
+     - −1.2 mV
+   * - 5
+     - 281.8 mV
+     - +24.3 mV
+     - −2.8 mV
+     - −0.7 mV
+   * - 6
+     - 206.1 mV
+     - +103.0 mV
+     - +9.4 mV
+     - −1.8 mV
+   * - 7
+     - 305.0 mV
+     - −8.0 mV
+     - −17.5 mV
+     - +1.0 mV
+   * - 8
+     - 293.4 mV
+     - −6.9 mV
+     - −15.6 mV
+     - +0.2 mV
+   * - 9
+     - 269.3 mV
+     - +19.9 mV
+     - +4.7 mV
+     - +0.5 mV
+   * - 11
+     - 283.1 mV
+     - +43.7 mV
+     - −0.8 mV
+     - +1.1 mV
+   * - 12
+     - 264.8 mV
+     - −18.8 mV
+     - −0.9 mV
+     - −2.4 mV
+   * - 15
+     - 291.1 mV
+     - +18.0 mV
+     - −0.5 mV
+     - −1.4 mV
+   * - 18
+     - 307.1 mV
+     - +5.3 mV
+     - −2.2 mV
+     - −1.4 mV
+   * - 20
+     - 314.2 mV
+     - −11.6 mV
+     - −10.4 mV
+     - −4.8 mV
+
+The two seeds read lowest in the window (7 and 8) carry the smallest excess at 11 us (62 and
+65 mV against 83 mV without mismatch), so the start-up of each seed, and not the detector,
+sets most of the spread there.
+
+A calibration decides 40 us after release at the earliest, long after the replica has
+settled, so the window's error is a matter of the bench's timing. It goes away if the detector
+is read 20 us or more after en, or if the replica's sections settle faster. In the
+detector-only deck at slow, with v2's mean stepped by 50 mV at a 300 mV swing, the reading
+stood 13.3, 10.8 and 4.6 mV off 2, 4 and 8 us after the step with the 2 pF sections, and 2.9,
+1.1 and 0.7 mV with 1 pF sections, whose ripple on ``rep`` rose from 0.07 to 0.27 mV peak to
+peak. Neither is done yet.
+
+The post maps the reading to a swing with constants from the nominal ``mcloop`` run at slow: a
+reading of 238.7 mV at a code-0 swing of 298.6 mV, and the detector's own slope of 0.721 mV a
+mV, read from the detector-only deck at 209 and 329 mV without mismatch.
