@@ -876,12 +876,14 @@ Detector reading in the code-0 window
 
 The ``mcloop`` bench reads the detector between 11 and 15 us, 8 to 12 us after en, and the
 reading there has not settled. Without mismatch at slow it falls from 261 mV in the first
-microsecond of the window to 220 mV in the last, while the swing holds at 298.6 mV. A fit of a decaying exponential to the period means
-gives a time constant of 3.4 to 3.7 us, which is the slower pole of the replica's two 500 kOhm
-and 2 pF sections with the wcs resistors, and an excess of 62 to 99 mV at 11 us. The excess is
-larger on seeds with a smaller swing, so across seeds the reading in the window rises only
-about 0.65 mV a mV, against the detector's own 0.72. The old constants of the post (0.655)
-came from such a fit.
+microsecond of the window to 220 mV in the last, while the swing holds at 298.6 mV. A fit of a
+decaying exponential to the period means gives a time constant of 3.4 to 3.7 us, which is the
+slower pole of the replica's two 500 kOhm and 2 pF sections with the wcs resistors, and an
+excess of 62 to 99 mV at 11 us. The excess is larger on seeds with a smaller swing, so across
+seeds the reading in the window rises only about 0.6 mV a mV (a least-squares fit over 15 runs
+gives 0.605), against the detector's own 0.72. The old constants of the post (0.655) came from
+such a fit. Mapping with the fitted slope does not help, as the window errors then read −19.6
+to +2.6 mV.
 
 Over the 20 seeds at slow with the new followers, 14 sat in the normal state and were read,
 five (10, 13, 14, 16 and 17) ran in the large state at 630 to 658 mV, and seed 19 had not
