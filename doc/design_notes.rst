@@ -920,7 +920,7 @@ point of the loop needed gmin stepping, every seed read its threshold (7.97 to 1
 and each seed took about 3.5 min with eight runs at a time. The locked start and margin rows
 and the threshold, code-0 and decay rows now all read this one bench, and the growth fit is no
 longer used.
-=======
+
 Follower offset over mismatch
 -----------------------------
 
