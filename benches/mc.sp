@@ -7,7 +7,9 @@ mc: start from the supply ramp, threshold code from the loop admittance at v2, d
 * at vdd = 0 leaves nodes below pivtol, and Sparse keeps a matrix order with far more fill-in
 .option rshunt=1e12
 
-.param tramp=2u ten=3u trest=8u tsettle=11u tstep=15u tstop=30u edge=2n
+* the detector's replica filter settles from the supply ramp for about 20 us at slow, so
+* the code-0 window opens 23 us after en
+.param tramp=2u ten=3u trest=8u tsettle=26u tstep=30u tstop=45u edge=2n
 .param fstart=2meg fstop=8meg points=241
 .csparam tramp={tramp} trest={trest} ten={ten} tsettle={tsettle} tstep={tstep} tstop={tstop} edge={edge} level={vddd}
 .csparam fstart={fstart} fstop={fstop} points={points} half={vdd/2}
