@@ -17,11 +17,12 @@ RESTING = 20e-3
 # the deck writes a hold residual of 1 V where the operating point fell far from mid
 LOST_HOLD = 0.5
 # the detector's reading pk - rep against the swing, without mismatch at slow: it reads
-# 243.8 mV at a 296.9 mV code-0 swing and rises 0.655 mV a mV (mc runs of revision 6310cd2
-# with the deck's nodeset, at slow, nominal and five seeds)
-DETECTOR_SWING = 296.9e-3
-DETECTOR_READING = 243.8e-3
-DETECTOR_SLOPE = 0.655
+# 170.5 mV at a 269.3 mV code-0 swing in the window 23 to 27 us after en (mc run of revision
+# 30c260a), and rises 0.721 mV a mV (a deck of the detector alone at slow, 209 to 329 mV;
+# tt and fast read the same)
+DETECTOR_SWING = 269.3e-3
+DETECTOR_READING = 170.5e-3
+DETECTOR_SLOPE = 0.721
 
 TIMES = ["t_enable", "t_settle", "t_step", "t_stop"]
 LOOP_FIGURES = {"th_code", "margin_lsb", "f_th_mhz", "cal_code", "cal_margin_lsb", "f_cal_mhz", "f_code0_err_pct",

@@ -205,7 +205,7 @@ def test_detector_reading_high(tmp_path):
     assert figures["det_err_mv"] == pytest.approx(25, abs=1)
 
 
-@pytest.mark.parametrize("reading, swing", [(0.2438, 0.2969), (0.2438 + 0.0655, 0.3969), (0.2438 - 0.0655, 0.1969)])
+@pytest.mark.parametrize("reading, swing", [(0.1705, 0.2693), (0.1705 + 0.0721, 0.3693), (0.1705 - 0.0721, 0.1693)])
 def test_detector_amplitude_from_its_reading(reading, swing):
     assert mismatch.detector_amplitude(reading) == pytest.approx(swing, abs=1e-3)
 
