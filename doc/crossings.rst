@@ -354,8 +354,10 @@ rises over 5 us first, vdd stays at 0 V until 20 us and then ramps to its corner
 ngspice takes one for the analysis. It lets the quiet part of the ramp pass quickly, and the
 error control takes shorter steps once the oscillator runs.
 
-The run at tt on revision 3bdb14a (the drawn conveyors, the deck on the strobe) took 4.6 min of
-wall time. Its figures are:
+The run at tt on revision 21fbdbe (the drawn conveyors before their nulling-resistor
+compensation, the detector before its larger followers, beside other simulations) took
+41.6 min of wall time. It calibrates as the ``cal`` run at tt does, at code 9 with 201.9 mV,
+done 178 us after reset release. Its figures are:
 
 .. list-table::
    :header-rows: 1
@@ -374,24 +376,25 @@ wall time. Its figures are:
      - largest lvlup outputs before their inputs rise, reached with vdd near 0.44 V, where no
        device of the shifter is above threshold
    * - ``en_hv_awake_v``, ``strobe_hv_awake_v``
-     - 0.3 uV, 4.9 uV
+     - 0.3 uV, 4.5 uV
      - the same once vdd is above 1 V (from 330 us)
    * - ``clamp_v2_mv``, ``clamp_v1_mv``
-     - 0.002, 15.1 mV
+     - 0.02, 15.1 mV
      - largest offset of v2 from ``mid`` and of v1 from ``tap`` before en
    * - ``clamp_en_v2_mv``, ``clamp_en_v1_mv``
-     - 812, 1006 mV
+     - 346, 328 mV
      - the same from en until the clamps are released
-   * - ``osc_after_run_us``, ``osc_after_en_us``
-     - none
-     - v2 never leaves ``mid`` by 50 mV
-   * - ``amp_end_mv``
-     - 15.9 mV
-     - swing at the end of the run
+   * - ``osc_after_run_us``
+     - 0.68 us
+     - v2 leaves ``mid`` by 50 mV after the release
+   * - ``code_end``, ``amp_end_mv``
+     - 9, 201.9 mV
+     - calibrated code and swing at the end of the run, 200 us after reset release
+   * - ``done_after_rst_us``
+     - 178 us
+     - done after reset release
 
-The lvlup outputs stay low and bias-good rises inside its own row's window of 2.4 to 2.9 V, but
-the oscillator never starts. Once en starts the bias at vdd = 1.65 V, the conveyors leave their
-loops and drive v1 and v2 up to 1 V away from ``mid`` against the clamp switches, whose gates
-are at a partial vdd. At the release the circuit falls into a second DC state that holds at
-3.3 V (design notes, "Supply order on the degenerated conveyors"). The failure is listed in
-``signoff/pending`` as ``supply_order_latch``. No other corner of this run has been made.
+The clamps still let v1 and v2 move by about 0.35 V between en and their release, while the
+conveyors' currents come up (``clamp_kick`` in ``signoff/pending``), but the circuit no longer
+falls into a second state, and the swing that grows at code 0 during the rest of the ramp
+decays at the trial codes, so the search ends where it does from the short ramp of ``cal``.

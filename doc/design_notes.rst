@@ -1115,3 +1115,16 @@ peak. Neither is done yet.
 The post maps the reading to a swing with constants from the nominal ``mcloop`` run at slow: a
 reading of 238.7 mV at a code-0 swing of 298.6 mV, and the detector's own slope of 0.721 mV a
 mV, read from the detector-only deck at 209 and 329 mV without mismatch.
+
+Frequency at the crossings with low passives
+--------------------------------------------
+
+The first whole calibrations at the four crossings (revision 21fbdbe) all converged, but the
+frequency after them was 6.34 % and 6.51 % below w0 at ``hot_low`` and ``slow_bcs``, against
+the 6 % of the frequency row, and 2.4 to 4.2 % below at the other crossings and the sign-off
+corners. Both failing crossings pair the low passives, which put w0 near 4.9 MHz, with a 3.0 V
+supply. The error is the sum of the conveyors' current gains below one (0.964 to 0.989 from X
+to Z at the crossings), the capacitance on v1 and v2 and the followers' lag, each a larger
+fraction of the period at the higher w0. C1 and C2 are the specification's 20 pF, so the
+error cannot be trimmed out in them; the X to Z gain (``conveyor_gain_xz``) is the lever, and
+it stays open.

@@ -182,7 +182,9 @@ and the verdict is SIGNOFF OPEN.
 | `rtl/quadosc_cal.sv` | calibration logic |
 | `tb/` | logic testbench, and the wrapper that d_cosim runs in the `cal` bench |
 | `benches/` | ngspice decks, one a bench |
-| `quadosc/` | measurement of frequency, amplitude, THD, quadrature, envelope growth, phase margin and conveyor sweeps |
+| `tools/nodesets.py`, `benches/nodesets.inc`, `benches/nodesets_nets.inc` | the nets whose resting values start the `mc` bench's operating points, and the two include files that the script types out from that list |
+| `tools/run_times.py` | the time of each bench's runs, which CI prints |
+| `quadosc/` | measurement of frequency, amplitude, THD, quadrature, the envelope of v2, the loop admittance, phase margin and conveyor sweeps |
 | `crossings/`, `tools/crossings.py` | the crossing corners outside CI, and the table that `make crossings` writes |
 | `signoff/` | sign-off configurations (`quadosc.toml` for the whole circuit, `core.toml` for the drawn conveyors alone), the locked limits and the open items |
 | `doc/` | design notes, the design review and the crossings |
