@@ -222,7 +222,7 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
    * - 34
      - The full-wave detector held the larger crest of v2 and xa against a replica from ``mid``, so the DC offsets of v2 and xa read one-sided and high. A seed with v2 106 mV below ``mid`` and xa 100 mV above it held a true 125 mV swing as high as a clean 215 mV sine, and two of six seeds calibrated at slow ended at 155 and 179.6 mV.
      - serious
-     - The detector follows v2's upper crest alone and compares it with a replica whose gate sits on the mean of v2, so its reading does not depend on the DC of v2, and xa no longer reaches it. The threshold moves by at most 2 mV with v2 100 mV above or below ``mid``. Over the mismatch seeds the follower pair's own offset remains (see ``detector_error_seeds``).
+     - The detector follows v2's upper crest alone and compares it with a replica whose gate sits on the mean of v2, so its reading does not depend on the DC of v2, and xa no longer reaches it. The threshold moves by at most 2 mV with v2 100 mV above or below ``mid``. The followers and their sinks are now nine times the area at the same W/L, which cut the follower pair's offset over the seeds threefold (design notes, "Follower offset over mismatch"), and the ``mc`` bench reads the detector once its replica has settled from the supply ramp.
      - own rows ``peakdet_threshold``, ``peakdet_offset_shift``, ``peakreal_threshold``, ``detector_error_seeds``; own ``cal_seeds`` rows over four seeds at slow
    * - 35
      - The hold fell at a fixed 0.2 uA and the bit was kept on any of 8 high decisions, so a trial whose swing died still read the restore phase's swing at code 0, and a calibration at the crossing ff, 85 C, 3.0 V with bcs passives ended at code 31 with the oscillator stopped. The benches fed ``ibias`` 12 to 12.9 uA through a resistor returned to vdd.
@@ -232,7 +232,7 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
    * - 36
      - The compressor's conductance peaked near 0.5 V and fell beyond, so 7 of 20 seeds at slow ran to 485 to 645 mV at code 0 and a large limit cycle lived beside the small one at codes above the threshold.
      - serious
-     - The compressor's second pair is five units of the first on a fifth of the swing, so its conductance rises to 0.8 V at every corner. The code-0 swing is 496 mV at fast, and some seeds at slow still reach a large, low-frequency state, whose cause was found in the input stages' tail headroom (design notes, "Large low-frequency state at slow"). Both stay open.
+     - The compressor's second pair is five units of the first on a fifth of the swing, so its conductance rises to 0.8 V at every corner. The code-0 swing is 496 mV at fast, and some seeds at slow still reach a large, low-frequency state, whose cause was found in the input stages' tail headroom (design notes, "Large low-frequency state at slow"). The input pairs and their tails are now twice as wide, with a nulling resistor in each conveyor's Miller path to win back the lag (design notes, "Headroom of the input stages at slow", "Nulling resistor in the Miller path"), which took the seeds in that state from 6 to 2 of 20 in a design run. Every seed decays from code 0 at three codes above its threshold. The code-0 swing at fast and the two seeds stay open.
      - own rows ``compressor_monotonic``, ``code0_swing``, ``code0_swing_seeds``, ``code0_frequency``, ``decay_from_code0``, ``decay_from_code0_seeds``
    * - 37
      - The threshold had been lowered so that fast did not run away, and the code the search reached at slow sat near the bottom of the range (code 3 without mismatch, one seed one code from the end).
