@@ -1128,3 +1128,17 @@ to Z at the crossings), the capacitance on v1 and v2 and the followers' lag, eac
 fraction of the period at the higher w0. C1 and C2 are the specification's 20 pF, so the
 error cannot be trimmed out in them; the X to Z gain (``conveyor_gain_xz``) is the lever, and
 it stays open.
+
+Comparator offset on a seed
+---------------------------
+
+In the calibration of 20 seeds at slow on the compensated conveyors and the larger followers,
+seed 1 ended at code 8 with 153.5 mV, below the amplitude row's 180 mV. A copy of its run that
+also wrote the detector's and the comparator's nets shows the detector reading correctly:
+V(pk) − V(rep) was 90 mV at the 153.5 mV swing of trial code 8, where its transfer without
+mismatch gives 87 mV. The comparator, whose trip sits near 0.62 of vref (124 mV), still
+decided high in that window, and low at readings of 67 and 79 mV at codes 10 and 9, so on
+this seed it trips between 80 and 89 mV, about 38 mV early. Its input pair is 8/1 um, and the
+sampling capacitors and the latch add their own mismatch. The seeds' mismatch draws all moved
+when the conveyors gained their nulling resistors, so this seed is not the seed 1 of earlier
+runs. A larger input pair, or an offset-cancelling comparator, is the fix; it is open.
