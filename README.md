@@ -187,4 +187,4 @@ and the verdict is SIGNOFF OPEN.
 | `quadosc/` | measurement of frequency, amplitude, THD, quadrature, the envelope of v2, the loop admittance, phase margin and conveyor sweeps |
 | `crossings/`, `tools/crossings.py` | the crossing corners outside CI, and the table that `make crossings` writes |
 | `signoff/` | sign-off configurations (`quadosc.toml` for the whole circuit, `core.toml` for the drawn conveyors alone), the locked limits and the open items |
-| `doc/` | design notes, the design review and the crossings |
+| `doc/` | design notes, the design review, the crossings and the calibration over mismatch seeds |
