@@ -51,77 +51,85 @@ conveyors, as are all other figures of the whole circuit. Corners are tt (3.3 V,
 (ss, 3.0 V, −40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives).
 
 The figures come from the `signoff run` of both configurations that `.ci/run` made on a clean
-clone of revision e2c6332, with /usr/bin first on PATH and an empty HOME. The drawn core's own
+clone of revision fca030b, with /usr/bin first on PATH and an empty HOME. The drawn core's own
 configuration ended in SIGNOFF PASS (drc, lvs, its planted layout fault and
-`corestab.pm_min_deg`). The whole circuit's spec check ended OPEN, with its open items in
-`signoff/pending`, but the configuration ended in SIGNOFF FAIL on its planted fault, whose
-`stab` run at slow found no operating point. The bench's operating point now starts at half of
-each corner's supply (design notes, "Planted fault at slow"); a clean-clone CI run of that
-revision was not made. The CI run took 2548 s (42.5 min) of wall time on 8 cores and 227 min
-of CPU, over the 35 min that the project aims at; its spec check took 2031 s.
+`corestab.pm_min_deg`). The whole circuit's configuration ended in SIGNOFF OPEN: its planted
+fault was caught, and every row that failed is in `signoff/pending`. The CI run took 2013 s
+(33.6 min) of wall time on 8 cores and 198 min of CPU, while one supply-order run outside it
+shared the machine.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| function_tt | cal.quad_err_deg | at most 5 deg | 1.71 | | |
+| function_tt | cal.quad_err_deg | at most 5 deg | 0.41 | | |
 | function | cal.done_us | at most 200 us | 178.0 | 178.0 | 178.0 |
-| supply_current | startup.idd_ma | at most 2.5 mA | 2.48 | | |
-| frequency (extracted) | cal.freq_err_pct | within 6 % | 3.09 (−3.09 signed) | 4.22 (−4.22) | 3.02 (−3.02) |
-| startup | startup.t90_us | at most 15 us | 2.62 | 3.21 | 2.33 |
-| amplitude | cal.amp_mv | 180 to 300 mV | 202.5 | 200.1 | 205.0 |
-| thd (extracted) | cal.thd_dbc | at most −35 dBc | −52.3 | −48.6 | −55.7 |
+| supply_current | startup.idd_ma | at most 2.5 mA | 2.495 | | |
+| frequency (extracted) | cal.freq_err_pct | within 6 % | 3.85 (−3.85 signed) | 4.25 (−4.25) | 3.83 (−3.83) |
+| startup | startup.t90_us | at most 15 us | 2.76 | 3.06 | 2.55 |
+| amplitude | cal.amp_mv | 180 to 300 mV | 213.0 | 202.2 | 202.9 |
+| thd (extracted) | cal.thd_dbc | at most −35 dBc | −51.1 | −48.6 | −55.3 |
 | mismatch_start | mc.starts | every seed | | 20 of 20 | |
-| mismatch_margin | mc.margin_lsb | at least 2 LSB | | 2 of 20 seeds unreadable, the others 7.93 or more | |
-| phase_margin_a | stab.pm_a_deg | at least 55 deg | 61.9 | 62.2 | 61.7 |
-| phase_margin_b | stab.pm_b_deg | at least 55 deg | 63.0 | 63.3 | 62.6 |
-| phase_margin_c | stab.pm_c_deg | at least 55 deg | 67.3 | 67.7 | 67.1 |
+| mismatch_margin | mc.margin_lsb | at least 2 LSB | | 9.65 to 14.29 | |
+| phase_margin_a | stab.pm_a_deg | at least 55 deg | 66.1 | 67.2 | 65.1 |
+| phase_margin_b | stab.pm_b_deg | at least 55 deg | 62.7 | 63.5 | 61.8 |
+| phase_margin_c | stab.pm_c_deg | at least 55 deg | 74.0 | 74.9 | 73.2 |
 | bias_startup | bias.start_us | at most 5 us | 0.037 | 0.040 | 0.034 |
-| core_phase_margin (core alone, extracted) | corestab.pm_min_deg | at least 55 deg | 56.3 | 56.7 | 55.8 |
+| core_phase_margin (core alone, extracted) | corestab.pm_min_deg | at least 55 deg | 59.4 | 60.7 | 58.1 |
 | model rows, logic rows, flow rows | | | not built | | |
-| thd_stretch | cal.thd_dbc | at most −45 dBc | −52.3 | | |
-| startup_stretch | startup.t90_us | at most 8 us | 2.62 | | |
-| threshold_code (own) | mcloop.th_code | 10 to 26 | 14.6 | 12.5 | 15.6 |
-| threshold_code_seeds (own) | mcloop.th_code | 10 to 26 | | 7.97 to 13.8 on 12 seeds, 8 without a threshold | |
-| loop_margin_seeds (own) | mcloop.margin_lsb | at least 2 LSB | | 7.97 or more on 12 seeds, 8 without a threshold | |
-| calibrated_margin (own) | mcloop.cal_margin_lsb | at least 2 LSB | | 0.38 to 8.44 on 12 seeds, 8 without a threshold | |
-| code0_swing (own) | mcloop.amp_code0_mv | at most 460 mV | 380 | 297 | 496 |
-| code0_swing_seeds (own) | mcloop.amp_code0_mv | at most 460 mV | | 205 to 330 on 14 seeds, 628 to 657 on 5 in the large state, 1 not read | |
-| code0_frequency (own) | mcloop.f_code0_err_pct | within 5 % | −2.64 | −1.37 | −3.51 |
-| decay_from_code0 (own) | mcloop.amp_decay_mv | at most 5 mV | 0.66 | 0.55 | 0.36 |
-| decay_from_code0_seeds (own) | mcloop.amp_decay_mv | at most 5 mV | | 0.41 to 1.63 on the 12 seeds with a threshold | |
-| detector_error_seeds (own) | mcloop.det_err_mv | within ±10 mV | | −37.6 to +37.8 on 19 seeds | |
-| cal_seeds_amplitude (own) | cal.amp_mv, 4 seeds | 180 to 300 mV | | 195.4 to 237.1 | |
-| cal_seeds_frequency (own) | cal.freq_err_pct, 4 seeds | at most 6 % | | 4.60 to 5.28 | |
-| cal_seeds_thd (own) | cal.thd_dbc, 4 seeds | at most −35 dBc | | −48.8 to −40.7 | |
-| cal_seeds_code_margin (own) | cal.code_margin_lsb, 4 seeds | at least 2 LSB | | 1 to 6 (codes 3, 1, 6, 1) | |
+| thd_stretch | cal.thd_dbc | at most −45 dBc | −51.1 | | |
+| startup_stretch | startup.t90_us | at most 8 us | 2.76 | | |
+| threshold_code (own) | mc.th_code | 10 to 26 | 14.39 | 12.34 | 15.67 |
+| threshold_code_seeds (own) | mc.th_code | 10 to 26 | | 9.65 to 14.29, one seed below 10 | |
+| calibrated_margin (own) | mc.cal_margin_lsb | at least 2 LSB | | 3.36 to 11.0 | |
+| code0_swing (own) | mc.amp_code0_mv | at most 460 mV | 368 | 269 | 489 |
+| code0_swing_seeds (own) | mc.amp_code0_mv | at most 460 mV | | 241 to 315 on 18 seeds, 648 and 685 on two in the large state | |
+| code0_frequency (own) | mc.f_code0_err_pct | within 5 % | −2.44 | −1.27 | −3.17 |
+| decay_from_code0 (own) | mc.amp_decay_mv | at most 5 mV | 0.52 | 0.70 | 0.45 |
+| decay_from_code0_seeds (own) | mc.amp_decay_mv | at most 5 mV | | 0.43 to 2.58 | |
+| detector_error_seeds (own) | mc.det_err_mv | within ±10 mV | | −4.0 to +4.6 on 18 seeds, −10.2 and −9.4 on the two in the large state | |
+| cal_seeds_amplitude (own) | cal.amp_mv, 4 seeds | 180 to 300 mV | | 153.5 to 212.2 | |
+| cal_seeds_frequency (own) | cal.freq_err_pct, 4 seeds | at most 6 % | | 4.03 to 5.08 | |
+| cal_seeds_thd (own) | cal.thd_dbc, 4 seeds | at most −35 dBc | | −52.1 to −45.1 | |
+| cal_seeds_code_margin (own) | cal.code_margin_lsb, 4 seeds | at least 2 LSB | | 2 to 8 (codes 8, 3, 2, 3) | |
 | compressor_monotonic (own) | compressor.monotonic | 1 | 1 | 1 | 1 |
-| peakdet_threshold (own) | peakdet.thr_err_mv | within ±10 mV | 3.25 | 1.25 | 3.25 |
-| peakdet_offset_shift (own) | peakdet.offset_shift_mv | at most 5 mV | 2.0 | 2.0 | 1.0 |
-| peakreal_threshold (own) | peakreal.thr_err_mv | within ±10 mV | 0.70 | −0.30 | 1.86 |
+| peakdet_threshold (own) | peakdet.thr_err_mv | within ±10 mV | 3.25 | 2.25 | 3.25 |
+| peakdet_offset_shift (own) | peakdet.offset_shift_mv | at most 5 mV | 1.0 | 1.0 | 2.0 |
+| peakreal_threshold (own) | peakreal.thr_err_mv | within ±10 mV | 1.94 | 1.12 | 4.13 |
 | r4dac_monotonic (own) | r4dac.monotonic | 1 | 1 | 1 | 1 |
 | r4dac_dnl (own) | r4dac.dnl_max_lsb | at most 0.5 LSB | 0.025 | 0.057 | 0.011 |
-| conveyor_gain_yx (own) | conveyor.gain_yx | 0.99 to 1 | 0.998 | 0.999 | 0.998 |
-| conveyor_gain_yx_swing (own) | conveyor.gain_yx_err_pct | at most 1 % | 0.93 | 9.29 | 0.40 |
-| conveyor_soft_gain_yx_swing (own) | conveyor.soft_gain_yx_err_pct | at most 1 % | 0.86 | 8.86 | 0.40 |
-| conveyor_gain_xz (own) | conveyor.gain_xz | 0.99 to 1 | 0.985 | 0.982 | 0.985 |
-| conveyor_gain_xz_swing (own) | conveyor.gain_xz_err_pct | at most 1 % | 0.77 | 2.43 | 0.36 |
-| conveyor_rx (own) | conveyor.rx_ohm | at most 20 Ohm | 5.0 | 5.3 | 4.8 |
-| mid_ripple (own) | startup.mid_ripple_mv | at most 2 mV | 19.3 | 17.2 | 25.8 |
-| mid_offset (own) | startup.mid_offset_mv | at most 20 mV | 47.6 | 129.2 | 37.1 |
+| conveyor_gain_yx (own) | conveyor.gain_yx | 0.99 to 1 | 0.998 | 0.998 | 0.998 |
+| conveyor_gain_yx_swing (own) | conveyor.gain_yx_err_pct | at most 1 % | 0.26 | 1.12 | 0.02 |
+| conveyor_soft_gain_yx_swing (own) | conveyor.soft_gain_yx_err_pct | at most 1 % | 0.26 | 1.14 | 0.02 |
+| conveyor_gain_xz (own) | conveyor.gain_xz | 0.99 to 1 | 0.987 | 0.985 | 0.987 |
+| conveyor_gain_xz_swing (own) | conveyor.gain_xz_err_pct | at most 1 % | 0.69 | 2.13 | 0.31 |
+| conveyor_rx (own) | conveyor.rx_ohm | at most 20 Ohm | 4.7 | 4.9 | 4.4 |
+| mid_ripple (own) | startup.mid_ripple_mv | at most 2 mV | 21.1 | 15.5 | 29.6 |
+| mid_offset (own) | startup.mid_offset_mv | at most 20 mV | 3.6 | 126.4 | −119.0 (signed) |
 | bias_good_supply (own) | bias.bgood_vdd_v | 2.4 to 2.9 V | 2.72 | 2.62 | 2.89 |
 | level_shift_off (own) | lvlshift.off_max_v | at most 0.3 V | 0.0 | 0.0 | 0.0 |
 
-The calibration ends at code 9 at tt, 5 at slow and 12 at fast, and on the four seeds at slow
-at codes 3, 1, 6 and 1. The `mcloop` bench reads the threshold code from the conductance of the
-linearised loop at v2 at nine codes; its operating points do not converge on every seed at
-slow, and a seed without them gives no figure of the loop (design notes, "Operating points of
-the loop on seeds"). The `mc` bench carries the locked start and margin rows, with the start
-from the supply ramp and the threshold from the growth after a code step. The runs at the
-crossings of the specification's ranges, the supply-order run and the calibration of 20 seeds
-were not repeated on the present compressor and detector; the records of the former circuit
-are in `doc/crossings.rst`.
+The calibration ends at code 8 at tt, 4 at slow and 12 at fast. The `mc` bench starts every
+seed from the supply ramp, lets it rest at code 31, starts the operating points at each code
+from that resting state, and reads the threshold code from the conductance of the linearised
+loop at v2 at nine codes (design notes, "Operating points from the seed's resting state"), so
+every seed gives every figure. Two of the 20 seeds at slow still run in a large,
+low-frequency state at code 0. The records outside CI are in `doc/crossings.rst` (the four
+crossings, with the whole calibration at each, and the supply-order run) and `doc/seeds.rst`
+(the whole calibration on 20 seeds at slow).
 
-The wall time of each `cal` run, one thread each and eight at a time, was about 13 min, and a
-`mcloop` seed took 2 to 20 min (the seeds whose operating points fail take longest).
+The time of each bench's runs, one thread each and eight runs at a time, from that CI run:
+
+| Bench | Runs | Total min | Longest run min |
+|---|---|---|---|
+| cal | 7 | 97.3 | 15.1 |
+| mc | 23 | 67.9 | 3.8 |
+| peakreal | 3 | 21.8 | 7.6 |
+| startup | 3 | 9.1 | 3.2 |
+| peakdet | 3 | 8.5 | 2.9 |
+| conveyor | 3 | 4.7 | 2.8 |
+| compressor | 3 | 4.3 | 2.1 |
+| corestab (core) | 3 | 2.1 | 0.8 |
+| stab | 3 | 1.8 | 1.3 |
+| bias, lvlshift, r4dac | 9 | 0.3 | 0.1 |
 
 ![The drawn iccii](doc/layout_iccii.png)
 
