@@ -249,3 +249,18 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
      - serious
      - ``trtol=1`` in the configuration's solver options. The ladder's gate drivers are not brought back, because no figure depends on the code step's kick any longer.
      - own ``peakdet_threshold`` at every corner; every bench of the CI run
+   * - 40
+     - The whole calibration at the crossings with low passives and a 3.0 V supply (ff, 85 C and ss, −40 C) ended 6.34 % and 6.51 % below w0, against the 6 % of the frequency row.
+     - serious
+     - Not fixed. C1 and C2 are the specification's 20 pF, so the error cannot be trimmed in them; it is the sum of the conveyors' X to Z gains below one, the load on v1 and v2 and the followers' lag, and the X to Z gain is the lever (design notes, "Frequency at the crossings with low passives").
+     - ``cal`` at the four crossings (``make crossings``, ``doc/crossings.rst``); own row ``conveyor_gain_xz``
+   * - 41
+     - On one of 20 seeds at slow the comparator tripped about 38 mV early in the reading, so the calibration kept a bit at a 153 mV swing and ended at 153.5 mV; two more seeds ended at 170 and 178 mV.
+     - serious
+     - Not fixed. The detector read the swing within 3 mV on that seed; the comparator's 8/1 um input pair and its sampling network carry the offset (design notes, "Comparator offset on a seed"). A larger pair or an offset-cancelling comparator is the fix.
+     - own row ``cal_seeds_amplitude`` (four seeds in CI); ``make cal_seeds`` (``doc/seeds.rst``)
+   * - 42
+     - Two of 20 seeds at slow calibrate into the large low-frequency state, at 555 and 588 mV and 16 to 17 % low in frequency, and on one of them that state lives 1.4 codes above the small-signal threshold.
+     - serious
+     - Reduced from 6 to 2 seeds in the ``mc`` bench by the wider input stages and the nulling-resistor compensation; the rest of the input stages' headroom at 3.0 V and −40 C is open (design notes, "Large low-frequency state at slow", "Headroom of the input stages at slow").
+     - own rows ``code0_swing_seeds``, ``decay_from_code0_seeds``; ``make cal_seeds`` (``doc/seeds.rst``)
