@@ -1110,11 +1110,12 @@ is read 20 us or more after en, or if the replica's sections settle faster. In t
 detector-only deck at slow, with v2's mean stepped by 50 mV at a 300 mV swing, the reading
 stood 13.3, 10.8 and 4.6 mV off 2, 4 and 8 us after the step with the 2 pF sections, and 2.9,
 1.1 and 0.7 mV with 1 pF sections, whose ripple on ``rep`` rose from 0.07 to 0.27 mV peak to
-peak. Neither is done yet.
-
-The post maps the reading to a swing with constants from the nominal ``mcloop`` run at slow: a
-reading of 238.7 mV at a code-0 swing of 298.6 mV, and the detector's own slope of 0.721 mV a
-mV, read from the detector-only deck at 209 and 329 mV without mismatch.
+peak. The ``mc`` bench now opens its code-0 window 23 us after en, with the 2 pF sections
+kept. The post maps the reading to a swing with constants from the nominal ``mc`` run at slow
+on revision 30c260a, a reading of 170.5 mV at a code-0 swing of 269.3 mV, and the detector's
+own slope of 0.721 mV a mV, read from the detector-only deck at 209 and 329 mV without
+mismatch. In the clean-clone CI run of revision fca030b the error then read −4.0 to +4.6 mV on
+the 18 seeds in the normal state, and −10.2 and −9.4 mV on the two in the large state.
 
 Frequency at the crossings with low passives
 --------------------------------------------
