@@ -398,3 +398,14 @@ The clamps still let v1 and v2 move by about 0.35 V between en and their release
 conveyors' currents come up (``clamp_kick`` in ``signoff/pending``), but the circuit no longer
 falls into a second state, and the swing that grows at code 0 during the rest of the ramp
 decays at the trial codes, so the search ends where it does from the short ramp of ``cal``.
+
+Two more runs were made. At tt on revision a847d66, with the compensated conveyors and the
+larger detector followers, the run took 20.7 min and again calibrates as ``cal`` does, at
+code 8 with 213.8 mV, done 178 us after reset release, with the clamps letting v1 and v2 move
+by 406 and 452 mV between en and their release. At slow on revision 21fbdbe the run took
+62.8 min and ended at code 0 with no swing left at the end, although the oscillator had
+started 0.77 us after the release at vdd = 2.45 V; its waveforms were not written, so the
+mechanism is not known. The same run at slow on revision a847d66 did not finish within the
+80 min that ``signoff sim`` allows it, beside a CI run, and gave no figures. Both are listed
+under ``supply_order_start`` in ``signoff/pending``.
+
