@@ -4,6 +4,8 @@ peakdet and strongarm threshold against a rising sine amplitude, with v2 off mid
 .param a0=0.17 rate=1e3 tstart=8u tstop=68u
 .param wrc={2*3.141592654*f0*rsrc*cnode}
 .param gainfix={sqrt(1+wrc*wrc)}
+.param gainfix2={sqrt(1+4*wrc*wrc)}
+.param phasefix2={atan(2*wrc)-2*atan(wrc)}
 
 * supply and mid
 vdd vdd 0 {vdd}
@@ -11,9 +13,12 @@ vmid mids 0 {vdd/2}
 rmid mids mid 100
 
 * v2 as the oscillator node, amplitude held then ramped, its dc moved off mid by voff
-* the source is scaled by the rc loss so that a0 and rate hold at v2 itself
+* and a second harmonic of 0.125 and sign vh2 added; each tone is scaled and shifted
+* by the rc loss so that a0 and rate hold at v2 itself, with crests of 1 -+ 0.125
 voff off 0 0
-bv2 v2s 0 v = v(mids) + v(off) + gainfix*(a0 + rate*max(time-tstart, 0))*sin(2*pi*f0*time)
+vh2 h2 0 0
+bv2 v2s 0 v = v(mids) + v(off) + (a0 + rate*max(time-tstart, 0))*(gainfix*sin(2*pi*f0*time)
++ + v(h2)*0.125*gainfix2*cos(4*pi*f0*time + phasefix2))
 rv2 v2s v2 {rsrc}
 cv2 v2 mids {cnode}
 
@@ -69,6 +74,22 @@ meas tran tclk when v(clk)=v(half) rise=last to=$&tup
 let thr = 1e3*(0.17 + 1e3*(tclk - 8e-6))
 set thr_low = "$&thr"
 
+* a second harmonic of each sign, mirror images of each other about the mean of v2
+alter voff dc = 0
+alter vh2 dc = 1
+tran 1n 80u 0 2n
+meas tran tup when v(out)=v(half) rise=1 from=8u
+meas tran tclk when v(clk)=v(half) rise=last to=$&tup
+let thr = 1e3*(0.17 + 1e3*(tclk - 8e-6))
+set thr_h2_pos = "$&thr"
+
+alter vh2 dc = -1
+tran 1n 80u 0 2n
+meas tran tup when v(out)=v(half) rise=1 from=8u
+meas tran tclk when v(clk)=v(half) rise=last to=$&tup
+let thr = 1e3*(0.17 + 1e3*(tclk - 8e-6))
+set thr_h2_neg = "$&thr"
+
 let err = $thr_mid - 200
 let err_high = $thr_high - 200
 let err_low = $thr_low - 200
@@ -79,5 +100,11 @@ echo "thr_err_mv = $&err"
 echo "thr_err_v2_high_mv = $&err_high"
 echo "thr_err_v2_low_mv = $&err_low"
 echo "offset_shift_mv = $&shift"
+let err_h2_pos = $thr_h2_pos - 200
+let err_h2_neg = $thr_h2_neg - 200
+let mirror = abs($thr_h2_pos - $thr_h2_neg)
+echo "thr_err_h2_pos_mv = $&err_h2_pos"
+echo "thr_err_h2_neg_mv = $&err_h2_neg"
+echo "mirror_shift_mv = $&mirror"
 .endc
 .end
