@@ -1143,3 +1143,83 @@ this seed it trips between 80 and 89 mV, about 38 mV early. Its input pair is 8/
 sampling capacitors and the latch add their own mismatch. The seeds' mismatch draws all moved
 when the conveyors gained their nulling resistors, so this seed is not the seed 1 of earlier
 runs. A larger input pair, or an offset-cancelling comparator, is the fix; it is open.
+
+Full-wave reading of v2
+-----------------------
+
+The specification names a full-wave peak detector on v2, and ``peakdet`` holds the upper crest
+of v2 alone. The ``peakdet`` bench now also drives v2 with a second harmonic of 0.125 of one
+sign and then of the other, which gives crests of 0.875 and 1.125 of the amplitude with the
+larger one below the mean and then above it. The two thresholds sit at 218.3 and 187.3 mV at tt,
+31 mV apart, against the 5 mV of the row ``peakdet_mirror_shift``. Nothing in the other benches
+gives v2 unequal crests, so no figure showed this before.
+
+Three full-wave forms were simulated. Each met the row and each was left out, because each
+moved ``detector_error_seeds`` on seeds 11 and 18, which run in the large state at code 0, much
+further than a tenth beyond the −10.18 mV of the present detector. The figures come from
+``signoff sim`` runs of the schematic detector with the extracted conveyors, on revision
+d55b8fc with the change in the working tree. For each form the ``mc`` post's mapping from the
+reading to a swing was taken anew from its own nominal run at slow and the slope of a
+detector-only deck at slow between 209 and 329 mV (0.725, 1.482 and 0.739 mV a mV), as for the
+present detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Mirror shift, tt
+     - Detector error, other 18 seeds
+     - Seeds 11 and 18
+     - Other figures
+   * - Half the peak to peak: a second hold, charged by a follower on xa taken through 4 pF
+       and 500 kOhm about the mean of v2, averaged with the upper hold into pk
+     - 1 mV
+     - −3.2 to +6.6 mV
+     - −76.9 and −80.5 mV
+     - calibration of seed 1 at slow ended at 126.4 mV
+   * - Peak to peak of v2 alone: v2 through 4 pF onto a node clamped at its lower crest with a
+       0.1 uA bleed, the hold's follower on that node, the replica through the same two
+       gate-source voltages, and vref sampled onto both sides of the comparator
+     - 2 mV
+     - −1.9 to +1.8 mV
+     - −27.3 and −26.9 mV
+     - ``decay_from_code0_seeds`` 9.19 mV on seed 11; the four calibrated seeds at slow
+       197.0 to 210.7 mV
+   * - The larger crest: the follower on the coupled xa charges the one hold beside the
+       follower on v2, with the replica at 0.2 uA
+     - 1 mV
+     - −4.0 to +5.8 mV
+     - −48.0 and −49.8 mV
+     -
+
+The causes, read from the ``mc`` waveforms:
+
+- In the large state cc_a's input stage runs out of headroom, and xa's upper crest stops at
+  415 mV about its mean while v2's lower crest reaches 602 mV (seed 11). A reading through xa
+  misses the lower crest there (forms 1 and 3).
+- The two followers of form 3 share the hold where the crests are close, as at the nominal
+  point, which lifts the reading there by about 11 mV above the present detector's and with
+  it the mapping's constants.
+  Where one crest dominates, as in the large state, one follower carries the charge alone.
+- The mapping is a straight line through the nominal swing of about 270 mV. The followers'
+  slope falls with the swing through the body effect, so form 2's reading of the half peak to
+  peak at 646 and 686 mV maps 27 mV low. The present detector reads the upper crest, which is
+  6.7 % above the mean crest on those two seeds, and that offsets the same compression to
+  about −10 mV.
+- Form 2's clamp carries its bleed at rest. Through the 4 pF its transconductance, estimated
+  at 3.8 uS at −40 C from the 0.1 uA bleed, loads v2 by about 0.8 % of 1/R2 in the linearised
+  loop, and the ``mc`` threshold code fell by 0.74 at slow. Seed 11's threshold fell from 9.65
+  to 8.95 and its decay code from 13 to 12, where its large state still holds 9.2 mV after
+  15 us. The large state does not see that conductance, which acts only near rest.
+
+Each form adds devices to ``peakdet``, which redraws the mismatch of the comparator and the
+level shifters behind it on every seed; the conveyors' draws come first and stay. The
+calibration of seed 1 at slow with form 1 ended at 126.4 mV from such a redrawn comparator
+offset. In a copy of the same seed at tt that also wrote the detector's nets, the reading
+followed the swing (134.3, 80.8, 65.6 and 49.0 mV at 223, 144, 119 and 90 mV), and the
+comparator decided high at 65.6 mV and low at 49.0 mV, about 60 mV of reading early.
+
+Form 2 reads twice the amplitude against twice the scaled vref, which halves the comparator's
+offset as seen from the swing, and all four seeds calibrated within 180 to 300 mV with it. It
+is the candidate once the large state is gone from the seeds at slow and the clamp's
+conductance at rest no longer loads the loop.

@@ -264,3 +264,8 @@ as pending is not built or not met yet and stands in ``signoff/pending``.
      - serious
      - Reduced from 6 to 2 seeds in the ``mc`` bench by the wider input stages and the nulling-resistor compensation; the rest of the input stages' headroom at 3.0 V and −40 C is open (design notes, "Large low-frequency state at slow", "Headroom of the input stages at slow").
      - own rows ``code0_swing_seeds``, ``decay_from_code0_seeds``; ``make cal_seeds`` (``doc/seeds.rst``)
+   * - 43
+     - The detector reads v2's upper crest alone, so v2 and its mirror image trip 31 mV apart.
+     - minor
+     - Open: three full-wave forms met the row but worsened ``detector_error_seeds`` on the large-state seeds (design notes, "Full-wave reading of v2").
+     - own row ``peakdet_mirror_shift``

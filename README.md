@@ -32,6 +32,8 @@ comparator only in the 8 deciding cycles of each trial, and 8 cycles before them
 detector's hold, so that each decision reads the swing of the trial code and not the larger one
 of the restore phase at code 0. The detector follows the upper crest of v2 and compares it with
 a replica whose gate sits on the mean of v2, so the DC offset of v2 does not enter its reading.
+This is a half-wave reading, where the specification names a full-wave peak detector, and the
+departure is open in `signoff/pending`.
 
 The conveyors' input stages have a split tail and an rppd between the sources of each pair,
 so they stay linear over the code-0 swing and their transconductance follows the oscillator's
@@ -93,6 +95,7 @@ shared the machine.
 | compressor_monotonic (own) | compressor.monotonic | 1 | 1 | 1 | 1 |
 | peakdet_threshold (own) | peakdet.thr_err_mv | within ±10 mV | 3.25 | 2.25 | 3.25 |
 | peakdet_offset_shift (own) | peakdet.offset_shift_mv | at most 5 mV | 1.0 | 1.0 | 2.0 |
+| peakdet_mirror_shift (own) | peakdet.mirror_shift_mv | at most 5 mV | 31 | 32 | 29 |
 | peakreal_threshold (own) | peakreal.thr_err_mv | within ±10 mV | 1.94 | 1.12 | 4.13 |
 | r4dac_monotonic (own) | r4dac.monotonic | 1 | 1 | 1 | 1 |
 | r4dac_dnl (own) | r4dac.dnl_max_lsb | at most 0.5 LSB | 0.025 | 0.057 | 0.011 |
@@ -107,7 +110,9 @@ shared the machine.
 | bias_good_supply (own) | bias.bgood_vdd_v | 2.4 to 2.9 V | 2.72 | 2.62 | 2.89 |
 | level_shift_off (own) | lvlshift.off_max_v | at most 0.3 V | 0.0 | 0.0 | 0.0 |
 
-The calibration ends at code 8 at tt, 4 at slow and 12 at fast. The `mc` bench starts every
+The row `peakdet_mirror_shift` is newer than that run. Its figures come from `signoff sim` runs
+of the `peakdet` bench on revision d55b8fc (schematic), with v2 carrying a second harmonic of
+0.125 of each sign. The calibration ends at code 8 at tt, 4 at slow and 12 at fast. The `mc` bench starts every
 seed from the supply ramp, lets it rest at code 31, starts the operating points at each code
 from that resting state, and reads the threshold code from the conductance of the linearised
 loop at v2 at nine codes (design notes, "Operating points from the seed's resting state"), so
