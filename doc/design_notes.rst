@@ -1154,9 +1154,10 @@ larger one below the mean and then above it. The two thresholds sit at 218.3 and
 31 mV apart, against the 5 mV of the row ``peakdet_mirror_shift``. Nothing in the other benches
 gives v2 unequal crests, so no figure showed this before.
 
-Three full-wave forms were simulated. Each met the row and each was left out, because each
-moved ``detector_error_seeds`` on seeds 11 and 18, which run in the large state at code 0, much
-further than a tenth beyond the −10.18 mV of the present detector. The figures come from
+Three full-wave forms were simulated. Each met the row where it was run (form 3 at tt only),
+and each was left out, because each moved ``detector_error_seeds`` on seeds 11 and 18, which
+run in the large state at code 0, much further than a tenth beyond the −10.18 mV of the present
+detector. The figures come from
 ``signoff sim`` runs of the schematic detector with the extracted conveyors, on revision
 d55b8fc with the change in the working tree. For each form the ``mc`` post's mapping from the
 reading to a swing was taken anew from its own nominal run at slow and the slope of a
