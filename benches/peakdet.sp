@@ -60,35 +60,23 @@ echo "decide_ns = $&decide"
 echo "idd_ua = $&idd"
 set thr_mid = "$&thr"
 
-alter voff dc = 0.1
-tran 1n 68u 0 2n
-meas tran tup when v(out)=v(half) rise=1 from=8u
-meas tran tclk when v(clk)=v(half) rise=last to=$&tup
-let thr = 1e3*(0.17 + 1e3*(tclk - 8e-6))
-set thr_high = "$&thr"
-
-alter voff dc = -0.1
-tran 1n 68u 0 2n
-meas tran tup when v(out)=v(half) rise=1 from=8u
-meas tran tclk when v(clk)=v(half) rise=last to=$&tup
-let thr = 1e3*(0.17 + 1e3*(tclk - 8e-6))
-set thr_low = "$&thr"
-
-* a second harmonic of each sign, mirror images of each other about the mean of v2
-alter voff dc = 0
-alter vh2 dc = 1
-tran 1n 80u 0 2n
-meas tran tup when v(out)=v(half) rise=1 from=8u
-meas tran tclk when v(clk)=v(half) rise=last to=$&tup
-let thr = 1e3*(0.17 + 1e3*(tclk - 8e-6))
-set thr_h2_pos = "$&thr"
-
-alter vh2 dc = -1
-tran 1n 80u 0 2n
-meas tran tup when v(out)=v(half) rise=1 from=8u
-meas tran tclk when v(clk)=v(half) rise=last to=$&tup
-let thr = 1e3*(0.17 + 1e3*(tclk - 8e-6))
-set thr_h2_neg = "$&thr"
+* then v2 100 mV above and below mid, and v2 on mid with a second harmonic of each
+* sign, whose two waveforms are mirror images about the mean of v2
+set offsets = ( 0.1 -0.1 0 0 )
+set harmonics = ( 0 0 1 -1 )
+set stops = ( 68u 68u 80u 80u )
+set k = 1
+foreach name high low h2_pos h2_neg
+  alter voff dc = $offsets[$k]
+  alter vh2 dc = $harmonics[$k]
+  tran 1n $stops[$k] 0 2n
+  meas tran tup when v(out)=v(half) rise=1 from=8u
+  meas tran tclk when v(clk)=v(half) rise=last to=$&tup
+  let thr = 1e3*(0.17 + 1e3*(tclk - 8e-6))
+  set thr_{$name} = "$&thr"
+  let next = $k + 1
+  set k = $&next
+end
 
 let err = $thr_mid - 200
 let err_high = $thr_high - 200

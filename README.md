@@ -112,8 +112,8 @@ shared the machine.
 
 The row `peakdet_mirror_shift` is newer than that run. Its figures come from `signoff sim` runs
 of the `peakdet` bench on revision d55b8fc (schematic), with v2 carrying a second harmonic of
-0.125 of each sign. The calibration ends at code 8 at tt, 4 at slow and 12 at fast. The `mc` bench starts every
-seed from the supply ramp, lets it rest at code 31, starts the operating points at each code
+0.125 of each sign. The calibration ends at code 8 at tt, 4 at slow and 12 at fast. The `mc`
+bench starts every seed from the supply ramp, lets it rest at code 31, starts the operating points at each code
 from that resting state, and reads the threshold code from the conductance of the linearised
 loop at v2 at nine codes (design notes, "Operating points from the seed's resting state"), so
 every seed gives every figure. Two of the 20 seeds at slow still run in a large,
